@@ -1,0 +1,7 @@
+module tie (HI, LO, VPWR, VGND, VPB, VNB);
+  output HI, LO;
+  inout VPWR, VGND, VPB, VNB;
+
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule

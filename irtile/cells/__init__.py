@@ -1,0 +1,14 @@
+import importlib
+
+# cell name: its LEF class
+CELLS = {
+    "inv_2": "CORE",
+    "tie": "CORE TIEHIGH",
+    "tap": "CORE WELLTAP",
+    "fill_1": "CORE SPACER",
+    "decap_6": "CORE SPACER",
+}
+
+
+def module(name):
+    return importlib.import_module(f"irtile.cells.{name}")

@@ -1,0 +1,33 @@
+from irtile import template as row
+from irtile.primitives import CellLayout, contact_span, rail_reach
+from irtile.tech import rule, snap
+
+SITES = 1
+
+
+def draw(schematic):
+    layout = CellLayout("tap", SITES)
+    top, x = row.ROW_HEIGHT, row.site_centre(0)
+
+    # Each tap's own implant keeps nsdm.1 and psdm.1 from the same implant of the neighbours' bands,
+    # and the strips along the rails carry those bands through the cell.
+    space = rule("psdm.1")
+    p_implant = (row.IMPLANT_OVERHANG, row.WELL_EDGE - space)
+    n_implant = (row.WELL_EDGE + space, top - row.IMPLANT_OVERHANG)
+    layout.rect("nsdm", 0, -row.IMPLANT_OVERHANG, layout.width, p_implant[0])
+    layout.rect("psdm", 0, p_implant[0], layout.width, p_implant[1])
+    layout.rect("nsdm", 0, n_implant[0], layout.width, n_implant[1])
+    layout.rect("psdm", 0, n_implant[1], layout.width, top + row.IMPLANT_OVERHANG)
+
+    # taps
+    for (low, high), kind, enclosure in ((p_implant, "nfet", "psd.5a"), (n_implant, "pfet", "nsd.5a")):
+        low, high = snap(low + rule(enclosure)), snap(high - rule(enclosure))
+        layout.rect("tap", x - rule("licon.1") / 2, low, x + rule("licon.1") / 2, high)
+        centres = contact_span(low + rule("licon.7"), high - rule("licon.7"), rule("licon.1"), rule("licon.2"))
+        if kind == "pfet":
+            centres = [snap(low + high - centre) for centre in centres]
+        for y in centres:
+            layout.cut("licon1", x, y)
+        reach = rail_reach(kind)
+        layout.strap(x, centres, **({"down_to": reach} if kind == "nfet" else {"up_to": reach}))
+    return layout.finish()

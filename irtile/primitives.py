@@ -1,0 +1,221 @@
+import math
+
+import gdstk
+
+from irtile import template as row
+from irtile.tech import MODEL_MIN_WIDTH, TechError, layer, rule, snap
+
+
+
+class DrawError(Exception):
+    pass
+
+
+def contact_span(low, high, size, space):
+    """Centres of the most cuts of the given size that fit between low and high, packed from low."""
+    count = int(math.floor((high - low - size) / (size + space) + 1e-9)) + 1
+    if high - low < size - 1e-9:
+        return []
+    return [snap(low + size / 2 + index * (size + space)) for index in range(count)]
+
+
+class CellLayout:
+    """One row cell under construction: its frame is drawn at once, devices and wires are added by the cell module."""
+
+    def __init__(self, name, sites):
+        if sites < 1:
+            raise DrawError(f"{name}: a cell needs at least one site")
+        self.name = name
+        self.sites = sites
+        self.width = snap(sites * row.SITE_WIDTH)
+        self.cell = gdstk.Cell(name)
+        self.gate_contacts = []
+        self.has_nfet = False
+        self._frame()
+
+    def rect(self, name, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise DrawError(f"{self.name}: an empty {name} rectangle at ({x0:g}, {y0:g})")
+        number, datatype = layer(name)
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+    def label(self, name, text, x, y):
+        number, datatype = layer(name)
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+    def _frame(self):
+        width, height = self.width, row.ROW_HEIGHT
+        self.rect("prBoundary", 0, 0, width, height)
+        self.rect("areaid.standardc", 0, 0, width, height)
+        self.rect("nwell", -row.NWELL_SIDE_OVERHANG, row.WELL_EDGE, width + row.NWELL_SIDE_OVERHANG, height + row.NWELL_OVERHANG)
+        for y, name in ((0, "VGND"), (height, "VPWR")):
+            self.rect("met1", 0, y - row.RAIL_WIDTH / 2, width, y + row.RAIL_WIDTH / 2)
+            self.rect("li1", 0, y - row.LI1_RAIL_WIDTH / 2, width, y + row.LI1_RAIL_WIDTH / 2)
+            for site in range(self.sites):
+                x = row.site_centre(site)
+                self.cut("mcon", x, y)
+            self.label("met1.label", name, self.width / 2, y)
+
+    def implants(self, lower="nsdm", upper="psdm"):
+        """The implant bands of a logic cell: one type below the well edge and the other above it."""
+        self.rect(lower, 0, -row.IMPLANT_OVERHANG, self.width, row.WELL_EDGE)
+        self.rect(upper, 0, row.WELL_EDGE, self.width, row.ROW_HEIGHT + row.IMPLANT_OVERHANG)
+
+    def well_labels(self):
+        self.label("nwell.label", "VPB", self.width / 2, row.ROW_HEIGHT - row.RAIL_WIDTH / 2)
+        self.label("pwell.label", "VNB", self.width / 2, row.RAIL_WIDTH / 2)
+
+    def finish(self):
+        if self.has_nfet:
+            self.rect("lvtn", row.LVTN_INSET, row.LVTN_INSET, self.width - row.LVTN_INSET,
+                      row.NMOS_TOP + rule("lvtn.4b"))
+        if self.gate_contacts:
+            half = rule("licon.1") / 2 + rule("licon.15")
+            self.rect("npc", 0, min(self.gate_contacts) - half, self.width, max(self.gate_contacts) + half)
+        merged = gdstk.Cell(self.name)
+        by_layer = {}
+        for polygon in self.cell.polygons:
+            by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+        for (number, datatype), polygons in sorted(by_layer.items()):
+            if (number, datatype) in (layer("licon1"), layer("mcon"), layer("via")):
+                merged.add(*polygons)
+            else:
+                merged.add(*gdstk.boolean(polygons, [], "or", layer=number, datatype=datatype))
+        merged.add(*self.cell.labels)
+        self._check_access(merged)
+        return merged
+
+    def _check_access(self, cell):
+        """Each li1 pin must hold an mcon at its access point, and the cell's met1 must leave room for the landing."""
+        li1 = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer("li1")]
+        met1 = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer("met1")]
+        half_x = rule("ct.1") / 2 + rule("m1.4")
+        half_y = rule("ct.1") / 2 + rule("m1.5")
+        for text in cell.labels:
+            if (text.layer, text.texttype) != layer("li1.label"):
+                continue
+            x, y = text.origin
+            cut = gdstk.rectangle((x - rule("ct.1") / 2, y - rule("ct.1") / 2), (x + rule("ct.1") / 2, y + rule("ct.1") / 2))
+            if gdstk.boolean(cut, li1, "not"):
+                raise DrawError(f"{self.name}: pin {text.text} has no li1 under an mcon at ({x:g}, {y:g})")
+            room = rule("m1.2") - 1e-6
+            landing = gdstk.rectangle((x - half_x - room, y - half_y - room), (x + half_x + room, y + half_y + room))
+            if gdstk.boolean(landing, met1, "and"):
+                raise DrawError(f"{self.name}: the cell's met1 lies within m1.2 of pin {text.text}'s access point")
+
+    # devices
+
+    def contact_x(self, site, first, last):
+        """The x of the S/D contacts in site, moved toward the gate where the site is a diffusion's end."""
+        centre = row.site_centre(site)
+        reach = rule("poly.1a") / 2 + rule("licon.11") + rule("licon.1") / 2
+        if site == first:
+            return snap(row.gate_column(site + 1) - reach)
+        if site == last:
+            return snap(row.gate_column(site) + reach)
+        return centre
+
+    def diffusion(self, kind, first, last, width, contacts):
+        """A diffusion strip from site first to site last, with a gate on each site edge between them.
+
+        contacts maps each contacted site to the (low, high) y range its licons may use; the
+        strip spans the band of its kind, nmos from the bottom up and pmos from the top down.
+        Returns {site: (x, [licon centres])}.
+        """
+        if width < MODEL_MIN_WIDTH - 1e-9:
+            raise DrawError(f"{self.name}: a {kind} finger of {width:g} um is under {MODEL_MIN_WIDTH:g} um; "
+                            "areaid.standardc lets the rules accept 0.36 um, but the device models have no bin there")
+        if kind == "nfet":
+            bottom, top = row.NMOS_BOTTOM, snap(row.NMOS_BOTTOM + width)
+            if top > row.NMOS_TOP + 1e-9:
+                raise DrawError(f"{self.name}: an nfet of {width:g} um is wider than the template's n band")
+            self.has_nfet = True
+        elif kind == "pfet":
+            bottom, top = snap(row.PMOS_TOP - width), row.PMOS_TOP
+            if bottom < row.PMOS_BOTTOM - 1e-9:
+                raise DrawError(f"{self.name}: a pfet of {width:g} um is wider than the template's p band")
+        else:
+            raise DrawError(f"{self.name}: unknown device kind {kind!r}")
+        if not 0 <= first < last < self.sites:
+            raise DrawError(f"{self.name}: a diffusion from site {first} to {last} does not fit {self.sites} sites")
+        left = self.contact_x(first, first, last) - rule("licon.1") / 2 - rule("licon.5a")
+        right = self.contact_x(last, first, last) + rule("licon.1") / 2 + rule("licon.5a")
+        if left < rule("difftap.3") / 2 - 1e-9 or right > self.width - rule("difftap.3") / 2 + 1e-9:
+            raise DrawError(f"{self.name}: a diffusion comes within half of difftap.3 of the cell's side")
+        self.rect("diff", left, bottom, right, top)
+        enclosure = rule("licon.5c")
+        placed = {}
+        for site, (low, high) in contacts.items():
+            if not first <= site <= last:
+                raise DrawError(f"{self.name}: a contact in site {site} lies off the diffusion")
+            low, high = max(low, bottom + enclosure), min(high, top - enclosure)
+            centres = contact_span(low, high, rule("licon.1"), rule("licon.2"))
+            if kind == "pfet":
+                centres = [snap(low + high - centre) for centre in centres]
+            if not centres:
+                raise DrawError(f"{self.name}: no licon fits site {site} of the {kind} between {low:g} and {high:g}")
+            x = self.contact_x(site, first, last)
+            for y in centres:
+                self.cut("licon1", x, y)
+            placed[site] = (x, sorted(centres))
+        return placed
+
+    def gate(self, column, y0, y1):
+        x = row.gate_column(column)
+        if not 0 < column < self.sites:
+            raise DrawError(f"{self.name}: gate column {column} is not inside the cell")
+        self.rect("poly", x - rule("poly.1a") / 2, y0, x + rule("poly.1a") / 2, y1)
+
+    def gate_contact(self, x, y=row.GATE_CONTACT_Y):
+        """A licon on a poly pad, with npc over it at finish. Returns the least li1 rectangle that covers it."""
+        cut = rule("licon.1") / 2
+        self.rect("poly", x - cut - rule("licon.8"), y - cut - rule("licon.8a"), x + cut + rule("licon.8"), y + cut + rule("licon.8a"))
+        self.cut("licon1", x, y)
+        self.gate_contacts.append(y)
+        return (snap(x - cut), snap(y - cut - rule("li.5")), snap(x + cut), snap(y + cut + rule("li.5")))
+
+    def poly_bar(self, x0, x1, y=row.GATE_CONTACT_Y, half=None):
+        """Poly joining pads and gate columns, by default as tall as a gate-contact pad."""
+        if half is None:
+            half = rule("licon.1") / 2 + rule("licon.8a")
+        self.rect("poly", x0, y - half, x1, y + half)
+
+    def cut(self, name, x, y):
+        """A square licon1 or mcon centred on (x, y)."""
+        half = rule("licon.1" if name == "licon1" else "ct.1") / 2
+        self.rect(name, x - half, y - half, x + half, y + half)
+
+    def strap(self, x, centres, down_to=None, up_to=None):
+        """The li1 over a column of licons, carried to a rail or a given y. Returns its rectangle."""
+        low = min(centres) - rule("licon.1") / 2 - rule("li.5")
+        high = max(centres) + rule("licon.1") / 2 + rule("li.5")
+        if down_to is not None:
+            low = min(low, down_to)
+        if up_to is not None:
+            high = max(high, up_to)
+        box = (snap(x - rule("licon.1") / 2), snap(low), snap(x + rule("licon.1") / 2), snap(high))
+        self.rect("li1", *box)
+        return box
+
+    def li1(self, x0, y0, x1, y1):
+        self.rect("li1", x0, y0, x1, y1)
+        return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+    def pin(self, text, x, y):
+        """A label on li1 at an access point, which must lie where an li1 track crosses a met1 track."""
+        if not any(abs(x - row.li1_track(index)) < 1e-6 for index in range(self.sites)):
+            raise DrawError(f"{self.name}: pin {text} at x = {x:g} is off the li1 tracks")
+        if not any(abs(y - row.met1_track(index)) < 1e-6 for index in range(1, row.MET1_TRACKS - 1)):
+            raise DrawError(f"{self.name}: pin {text} at y = {y:g} is off the signal met1 tracks")
+        self.label("li1.label", text, x, y)
+
+
+def rail_reach(kind):
+    """The y to which a source strap runs to merge with its li1 rail."""
+    if kind == "nfet":
+        return snap(-row.LI1_RAIL_WIDTH / 2)
+    if kind == "pfet":
+        return snap(row.ROW_HEIGHT + row.LI1_RAIL_WIDTH / 2)
+    raise TechError(f"unknown device kind {kind!r}")

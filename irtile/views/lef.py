@@ -1,0 +1,93 @@
+from irtile import template as row
+from irtile.tech import layer
+
+SUPPLIES = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
+HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+
+
+class LefError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.3f}"
+
+
+def shape(polygon):
+    points = polygon.points
+    xs, ys = sorted({round(x, 4) for x, _ in points}), sorted({round(y, 4) for _, y in points})
+    if len(points) == 4 and len(xs) == 2 and len(ys) == 2:
+        return f"RECT {number(xs[0])} {number(ys[0])} {number(xs[1])} {number(ys[1])} ;"
+    return "POLYGON " + " ".join(f"{number(x)} {number(y)}" for x, y in points) + " ;"
+
+
+def on_layer(cell, name):
+    wanted = layer(name)
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == wanted]
+
+
+def holding(polygons, point):
+    return [polygon for polygon in polygons if polygon.contain(point)]
+
+
+def site_lef(generator):
+    return (f"# {generator}\n{HEADER}SITE {row.SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY {row.SITE_SYMMETRY} ;\n"
+            f"  SIZE {number(row.SITE_WIDTH)} BY {number(row.ROW_HEIGHT)} ;\nEND {row.SITE_NAME}\n\nEND LIBRARY\n")
+
+
+def direction(schematic, port):
+    if port in SUPPLIES:
+        return "INOUT"
+    if any(port in (one.drain, one.source) for one in schematic.devices):
+        return "OUTPUT"
+    if any(port == one.gate for one in schematic.devices):
+        return "INPUT"
+    raise LefError(f"{schematic.path}: port {port} reaches no device")
+
+
+def macro_lef(cell, schematic, width, kind, generator):
+    """The abstract of a row cell, read from its drawn shapes and labels."""
+    li1, met1 = on_layer(cell, "li1"), on_layer(cell, "met1")
+    labels = {(text.layer, text.texttype): {} for text in cell.labels}
+    for text in cell.labels:
+        labels[(text.layer, text.texttype)].setdefault(text.text, text.origin)
+    used = set()
+    lines = [f"# {generator}", HEADER.rstrip("\n"), f"MACRO {cell.name}", f"  CLASS {kind} ;", f"  FOREIGN {cell.name} ;",
+             "  ORIGIN 0.000 0.000 ;", f"  SIZE {number(width)} BY {number(row.ROW_HEIGHT)} ;", "  SYMMETRY X Y ;",
+             f"  SITE {row.SITE_NAME} ;"]
+    for port in schematic.ports:
+        if port in ("VPB", "VNB"):
+            well = "nwell" if port == "VPB" else "pwell"
+            box = (0, row.WELL_EDGE, width, row.ROW_HEIGHT) if port == "VPB" else (0, 0, width, row.WELL_EDGE)
+            shapes = [(well, [f"RECT {' '.join(number(value) for value in box)} ;"])]
+        elif port in SUPPLIES:
+            point = labels.get(layer("met1.label"), {}).get(port)
+            found = holding(met1, point) if point else []
+            if not found:
+                raise LefError(f"{cell.name}: no met1 carries the label {port}")
+            used.update(map(id, found))
+            shapes = [("met1", [shape(polygon) for polygon in found])]
+        else:
+            point = labels.get(layer("li1.label"), {}).get(port)
+            found = holding(li1, point) if point else []
+            if not found:
+                raise LefError(f"{cell.name}: no li1 carries the label {port}")
+            used.update(map(id, found))
+            shapes = [("li1", [shape(polygon) for polygon in found])]
+        lines += [f"  PIN {port}", f"    DIRECTION {direction(schematic, port)} ;", f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
+        area = sum(one.width * one.length for one in schematic.devices if one.gate == port)
+        if area and port not in SUPPLIES:
+            lines.append(f"    ANTENNAGATEAREA {area:.4f} ;")
+        lines.append("    PORT")
+        for name, rects in shapes:
+            lines += [f"      LAYER {name} ;", *(f"        {rect}" for rect in rects)]
+        lines += ["    END", f"  END {port}"]
+    rest = [(name, [polygon for polygon in polygons if id(polygon) not in used]) for name, polygons in (("li1", li1), ("met1", met1))]
+    if any(polygons for _, polygons in rest):
+        lines.append("  OBS")
+        for name, polygons in rest:
+            if polygons:
+                lines += [f"    LAYER {name} ;", *(f"      {shape(polygon)}" for polygon in polygons)]
+        lines.append("  END")
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)

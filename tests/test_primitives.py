@@ -1,0 +1,103 @@
+import pytest
+
+from irtile import tech
+from irtile import template as row
+from irtile.primitives import CellLayout, DrawError, contact_span
+from irtile.tech import TechError
+
+EVERYWHERE = (-10, 10)
+
+
+def diffusion_heights(cell):
+    boxes = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == tech.layer("diff")]
+    return sorted(round(top - bottom, 6) for (_, bottom), (_, top) in boxes)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_finger_under_model_minimum_is_refused(kind):
+    layout = CellLayout("probe", 3)
+    with pytest.raises(DrawError, match=r"0\.41 um is under 0\.42 um"):
+        layout.diffusion(kind, 0, 2, 0.41, {0: EVERYWHERE})
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_finger_at_model_minimum_is_drawn(kind):
+    layout = CellLayout("probe", 3)
+    placed = layout.diffusion(kind, 0, 2, 0.42, {0: EVERYWHERE, 2: EVERYWHERE})
+    assert [len(centres) for _, centres in placed.values()] == [1, 1]
+    assert diffusion_heights(layout.finish()) == [0.42]
+
+
+def test_model_minimum_width():
+    assert tech.MODEL_MIN_WIDTH == 0.42
+
+
+def test_missing_rule_raises_naming_it():
+    with pytest.raises(TechError, match="'licon.99'"):
+        tech.rule("licon.99")
+
+
+def test_missing_layer_raises_naming_it():
+    with pytest.raises(TechError, match="'met9'"):
+        tech.layer("met9")
+
+
+def test_rules_and_layers_use_kit_names():
+    assert tech.rule("licon.1") == 0.17
+    assert tech.layer("areaid.standardc") == (81, 4)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(TechError, match="'nokit'"):
+        tech.check_kit("nokit")
+
+
+def test_kit_is_read_from_pdk(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(TechError, match="'nokit'"):
+        tech.check_kit()
+    monkeypatch.delenv("PDK")
+    assert tech.check_kit() == "sky130A"
+
+
+# the last case lies on met1 track 0, under the VGND rail
+@pytest.mark.parametrize("x, y", [(0.3, 1.665), (0.24, 1.6), (0.24, 0.185)])
+def test_off_track_pin_is_refused(x, y):
+    layout = CellLayout("probe", 3)
+    with pytest.raises(DrawError, match="pin A at . = .* is off the"):
+        layout.pin("A", x, y)
+
+
+def test_pin_without_li1_under_its_access_point_is_refused():
+    layout = CellLayout("probe", 3)
+    layout.pin("A", row.li1_track(0), row.met1_track(4))
+    with pytest.raises(DrawError, match="pin A has no li1"):
+        layout.finish()
+
+
+# the landing reaches 0.355 um, and m1.2 keeps other met1 0.14 um further
+@pytest.mark.parametrize("left, refused", [(0.49, True), (0.5, False)])
+def test_cell_met1_must_keep_clear_of_pin_access(left, refused):
+    layout = CellLayout("probe", 3)
+    layout.li1(0.155, 1.4, 0.325, 1.9)
+    layout.pin("A", row.li1_track(0), row.met1_track(4))
+    layout.rect("met1", left, 1.5, left + 0.2, 1.8)
+    if refused:
+        with pytest.raises(DrawError, match="within m1.2 of pin A"):
+            layout.finish()
+    else:
+        layout.finish()
+
+
+# 1.0 um holds three 0.17 um cuts at 0.17 um space (0.85 um), and a fourth would need 1.19 um
+def test_contact_span_packs_cuts_from_low_end():
+    assert contact_span(0.0, 1.0, 0.17, 0.17) == pytest.approx([0.085, 0.425, 0.765])
+
+
+def test_contact_span_exact_fit():
+    assert len(contact_span(0.0, 0.85, 0.17, 0.17)) == 3
+    assert contact_span(0.0, 0.17, 0.17, 0.17) == pytest.approx([0.085])
+
+
+def test_contact_span_too_short_for_one_cut_is_empty():
+    assert contact_span(0.0, 0.165, 0.17, 0.17) == []

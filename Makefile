@@ -6,7 +6,8 @@ CONFIGS := signoff/irtile.toml
 
 # each stage prints its own wall time
 define timed
-	@start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s.%N); $(2); status=$$?; \
+	echo "stage $(1): $$(echo "$$start $$(date +%s.%N)" | awk '{ printf "%.1f", $$2 - $$1 }') s"; exit $$status
 endef
 
 .PHONY: all deps cells views signoff pending test clean

@@ -7,6 +7,9 @@ from irtile.tech import MODEL_MIN_WIDTH, TechError, layer, rule, snap
 
 
 
+ANYWHERE = (float("-inf"), float("inf"))
+
+
 class DrawError(Exception):
     pass
 

@@ -31,6 +31,7 @@ IMPLANT_OVERHANG = 0.19
 
 # Track 4 (y = 1.665 um) crosses every input pad of the gate-contact band and every output strap.
 CARRY_TRACK = 4
+CARRY_PIN_SITES = 2
 
 # lvtn keeps half of lvtn.2 from the cell's sides and from the row's edge, so neighbours' lvtn never comes closer.
 LVTN_INSET = 0.19

@@ -3,7 +3,7 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 MACRO tie
-  CLASS CORE TIEHIGH ;
+  CLASS CORE ;
   FOREIGN tie ;
   ORIGIN 0.000 0.000 ;
   SIZE 1.440 BY 3.330 ;

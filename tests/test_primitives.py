@@ -101,3 +101,22 @@ def test_contact_span_exact_fit():
 
 def test_contact_span_too_short_for_one_cut_is_empty():
     assert contact_span(0.0, 0.165, 0.17, 0.17) == []
+
+
+# the n band holds 0.82 um and the p band 1.215 um
+@pytest.mark.parametrize("kind, widest", [("nfet", 0.82), ("pfet", 1.215)])
+def test_finger_just_past_its_band_is_refused(kind, widest):
+    CellLayout("probe", 3).diffusion(kind, 0, 2, widest, {0: EVERYWHERE})
+    with pytest.raises(DrawError, match="wider than the template's"):
+        CellLayout("probe", 3).diffusion(kind, 0, 2, widest + 0.005, {0: EVERYWHERE})
+
+
+def test_diffusion_off_the_cell_is_refused():
+    with pytest.raises(DrawError, match="does not fit 3 sites"):
+        CellLayout("probe", 3).diffusion("nfet", 1, 3, 0.42, {1: EVERYWHERE})
+
+
+def test_contact_range_too_short_for_a_licon_is_refused():
+    layout = CellLayout("probe", 3)
+    with pytest.raises(DrawError, match="no licon fits site 0"):
+        layout.diffusion("nfet", 0, 2, 0.64, {0: (0.43, 0.599)})

@@ -49,6 +49,7 @@ def test_well_edge_clears_both_diffusion_bands():
 
 def test_carry_track():
     assert row.CARRY_TRACK == 4
+    assert row.CARRY_PIN_SITES == 2
     assert row.carry_y() == pytest.approx(1.665)
 
 

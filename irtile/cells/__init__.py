@@ -3,7 +3,7 @@ import importlib
 # cell name: its LEF class
 CELLS = {
     "inv_2": "CORE",
-    "tie": "CORE TIEHIGH",
+    "tie": "CORE",
     "tap": "CORE WELLTAP",
     "fill_1": "CORE SPACER",
     "decap_6": "CORE SPACER",

@@ -1,5 +1,5 @@
 from irtile import template as row
-from irtile.primitives import CellLayout, DrawError, rail_reach
+from irtile.primitives import ANYWHERE, CellLayout, DrawError, rail_reach
 from irtile.tech import rule, snap
 
 SITES = 6
@@ -25,9 +25,9 @@ def draw(schematic):
 
     # devices
     first, last = GATES[0] - 1, GATES[-1]
-    contacts = {site: (-10, top_contact) for site in range(first, last + 1)}
+    contacts = {site: (ANYWHERE[0], top_contact) for site in range(first, last + 1)}
     n = layout.diffusion("nfet", first, last, schematic.width("nfet", gate="VPWR"), contacts)
-    p = layout.diffusion("pfet", first, last, schematic.width("pfet", gate="VGND"), {site: (-10, 10) for site in range(first, last + 1)})
+    p = layout.diffusion("pfet", first, last, schematic.width("pfet", gate="VGND"), {site: ANYWHERE for site in range(first, last + 1)})
     for column in GATES:
         layout.gate(column, row.POLY_BOTTOM, n_bar_y + bar)
         layout.gate(column, p_bar_y - bar, row.POLY_TOP)

@@ -1,5 +1,5 @@
 from irtile import template as row
-from irtile.primitives import CellLayout, DrawError, rail_reach
+from irtile.primitives import ANYWHERE, CellLayout, DrawError, rail_reach
 from irtile.tech import rule
 
 SITES = 3
@@ -20,9 +20,8 @@ def draw(schematic):
     below, above = a[1] - rule("li.3") - rule("li.5"), a[3] + rule("li.3") + rule("li.5")
 
     # devices
-    everywhere = (-10, 10)
-    n = layout.diffusion("nfet", 0, 2, schematic.width("nfet", gate="A"), {0: (-10, below), 1: everywhere, 2: everywhere})
-    p = layout.diffusion("pfet", 0, 2, schematic.width("pfet", gate="A"), {0: (above, 10), 1: everywhere, 2: everywhere})
+    n = layout.diffusion("nfet", 0, 2, schematic.width("nfet", gate="A"), {0: (ANYWHERE[0], below), 1: ANYWHERE, 2: ANYWHERE})
+    p = layout.diffusion("pfet", 0, 2, schematic.width("pfet", gate="A"), {0: (above, ANYWHERE[1]), 1: ANYWHERE, 2: ANYWHERE})
     for column in (1, 2):
         layout.gate(column, row.POLY_BOTTOM, row.POLY_TOP)
     layout.poly_bar(row.site_centre(0), row.gate_column(2))

@@ -1,5 +1,5 @@
 from irtile import template as row
-from irtile.primitives import CellLayout, rail_reach
+from irtile.primitives import ANYWHERE, CellLayout, rail_reach
 from irtile.tech import rule
 
 SITES = 3
@@ -10,11 +10,10 @@ def draw(schematic):
     layout.implants()
     layout.well_labels()
     access = row.carry_y()
-    everywhere = (-10, 10)
 
     # the nfet drives LO from gate column 1, the pfet drives HI from gate column 2
-    n = layout.diffusion("nfet", 0, 1, schematic.width("nfet", drain="LO", gate="HI"), {0: everywhere, 1: everywhere})
-    p = layout.diffusion("pfet", 1, 2, schematic.width("pfet", drain="HI", gate="LO"), {1: everywhere, 2: everywhere})
+    n = layout.diffusion("nfet", 0, 1, schematic.width("nfet", drain="LO", gate="HI"), {0: ANYWHERE, 1: ANYWHERE})
+    p = layout.diffusion("pfet", 1, 2, schematic.width("pfet", drain="HI", gate="LO"), {1: ANYWHERE, 2: ANYWHERE})
     layout.gate(1, row.POLY_BOTTOM, row.GATE_CONTACT_Y)
     layout.gate(2, row.GATE_CONTACT_Y, row.POLY_TOP)
 

@@ -60,20 +60,14 @@ def macro_lef(cell, schematic, width, kind, generator):
             well = "nwell" if port == "VPB" else "pwell"
             box = (0, row.WELL_EDGE, width, row.ROW_HEIGHT) if port == "VPB" else (0, 0, width, row.WELL_EDGE)
             shapes = [(well, [f"RECT {' '.join(number(value) for value in box)} ;"])]
-        elif port in SUPPLIES:
-            point = labels.get(layer("met1.label"), {}).get(port)
-            found = holding(met1, point) if point else []
-            if not found:
-                raise LefError(f"{cell.name}: no met1 carries the label {port}")
-            used.update(map(id, found))
-            shapes = [("met1", [shape(polygon) for polygon in found])]
         else:
-            point = labels.get(layer("li1.label"), {}).get(port)
-            found = holding(li1, point) if point else []
+            metal, polygons = ("met1", met1) if port in SUPPLIES else ("li1", li1)
+            point = labels.get(layer(f"{metal}.label"), {}).get(port)
+            found = holding(polygons, point) if point else []
             if not found:
-                raise LefError(f"{cell.name}: no li1 carries the label {port}")
+                raise LefError(f"{cell.name}: no {metal} carries the label {port}")
             used.update(map(id, found))
-            shapes = [("li1", [shape(polygon) for polygon in found])]
+            shapes = [(metal, [shape(polygon) for polygon in found])]
         lines += [f"  PIN {port}", f"    DIRECTION {direction(schematic, port)} ;", f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
         area = sum(one.width * one.length for one in schematic.devices if one.gate == port)
         if area and port not in SUPPLIES:

@@ -1,0 +1,59 @@
+Design review findings
+======================
+
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything. Each row names the test, the run or the row of the project's list of open items that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Switching a session from tt to ss by altering the ``sw_`` parameters drops those that carry a Monte Carlo term with only a note in the log, so ss delays come out fast. A temperature set before ``reset`` is also lost.
+     - Serious
+     - Load the ``ss`` section once and select the corner with ``alterparam corner_factor`` and ``reset``, then set temperature and supply. One transition is repeated in a fresh ss session and must agree within 1 %.
+     - The characteriser is not written yet. The pending row ``plan:characteriser:corner_switch`` holds the corner switch and its check.
+   * - When a column has one net on top and another below, the router puts the second net on the next track, and the via landings of the two nets break m1.2 and m2.2.
+     - Serious
+     - A subnet keeps one empty track below every predecessor with which it shares a column. A test channel with such a column must pass both decks.
+     - The router and its test channels are not written yet. The pending rows ``plan:router:channel_router`` and ``plan:router:channels`` hold them.
+   * - A column with the same net on top and bottom adds an edge from the net to itself, which the router takes for a cycle that no dogleg can break.
+     - Serious
+     - Such a column adds no edge and is drawn as one met2 wire through the channel. A test channel holds such a column.
+     - The router and its test channels are not written yet. The pending rows ``plan:router:channel_router`` and ``plan:router:channels`` hold them.
+   * - Top-edge pins in bus order placed on slice-pin columns make cycles of two-pin nets in the macro's channel. Doglegs at pin columns cannot break them, so no macro is built.
+     - Serious
+     - The tiler puts top-edge pins only on columns that hold no slice pin, so the macro's channel has no vertical constraint.
+     - The tiler is not written yet. The pending row ``plan:tiler:rca8`` holds it.
+   * - ngspice reports an ``alter`` of a missing device or a garbled netlist line only in its log and exits with 0, so a wrong measurement passes.
+     - Serious
+     - A session fails on any log line that begins with "Error", on any ignored line or skipped command, and on any missing measurement. Tests give a garbled line and a misspelled load, and both must fail.
+     - The characteriser is not written yet. The pending row ``plan:characteriser:log_faults`` holds the check and its two tests.
+   * - The channel that no dogleg can break has no layout, so listing it for sign-off makes the run fail on a missing GDS.
+     - Minor
+     - Only routable channels are listed for sign-off. The unbreakable channel is a pytest case that expects the router's error with the nets and columns named.
+     - The test channels are not written yet. The pending row ``plan:router:channels`` holds them.
+   * - A macro whose first carry-in is tied low and also brought out as a CI pin shorts that pin to the tie cell's LO, and the ripple bench cannot drive it.
+     - Minor
+     - rca8_fb and rca8_cfa keep CI as a pin. rca8_fb_ci0 ties it low through the tie cell and has no CI pin.
+     - The configuration of ``signoff run signoff/irtile.toml`` already lists the three macros, and each stands open until it is built. The tiler is not written yet, and the pending row ``plan:tiler:rca8`` holds it.
+   * - The characteriser took its expected outputs from a Verilog model written from the Liberty that the characteriser makes, so a new cell could never be characterised.
+     - Minor
+     - Each function is stated once by hand as a Verilog model without delays, and the specify block is added from the Liberty afterwards.
+     - This is partly met. The function models of inv_2 and tie are written by hand, and the logic check of ``signoff run signoff/irtile.toml`` simulates their extracted netlists against them. Writing the Verilog view with delays from the Liberty waits for the characteriser, under the pending row ``plan:views:verilog``.
+   * - Seven by seven tables for every cell at two corners, run with a time step fine enough for accurate delays, did not fit the 60-minute CI budget.
+     - Minor
+     - The adders use five by five tables. The largest time step is stated and held within 0.5 ps of a 1 ps run. The stage budget counts the installs and the regression and leaves slack for a slower machine.
+     - The characteriser is not written yet. The pending rows ``plan:characteriser:sessions`` and ``plan:characteriser:time_step`` hold the tables and the step check. ``make`` prints each stage's wall time, but with no characterisation stage the total has not been measured.
+   * - The worst carry ripple was to be timed on CI rising with one input pattern. On CI falling the bridge charges CON through three series PMOS devices where the mirror gate uses two, and the opposite pattern uses the bridge's other path, so one edge can name the wrong macro faster.
+     - Serious
+     - Time CI rising and falling, each with A = 0xFF, B = 0 and with A = 0, B = 0xFF. Report the slowest case of each macro and compare OpenSTA on that same edge.
+     - The ripple bench is not written yet. The pending row ``plan:study:ripple_both_edges`` holds it.
+   * - The kit's ``sky130_fd_sc_hd__fa_1`` was to be timed on its SPICE netlist, without wiring capacitance, against extracted irtile adders, which favours the kit cell. No energy comparison with it was planned.
+     - Serious
+     - Extract the kit adder's layout with ``signoff extract`` and the same settings as irtile's cells, simulate that netlist, and give its area and energy beside ours.
+     - The carry delay figure is not made yet. The pending row ``plan:study:kit_adder_extracted`` holds it.
+
+The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the five drawn cells, each drawn inside areaid.standardc. The self-dual bridge networks, leakage rebuilt whatever the state order and the fit of a 28-transistor mirror adder in 18 sites are not yet checked here.

@@ -5,8 +5,6 @@ import gdstk
 from irtile import template as row
 from irtile.tech import MODEL_MIN_WIDTH, TechError, layer, rule, snap
 
-
-
 ANYWHERE = (float("-inf"), float("inf"))
 
 
@@ -16,9 +14,9 @@ class DrawError(Exception):
 
 def contact_span(low, high, size, space):
     """Centres of the most cuts of the given size that fit between low and high, packed from low."""
-    count = int(math.floor((high - low - size) / (size + space) + 1e-9)) + 1
     if high - low < size - 1e-9:
         return []
+    count = int(math.floor((high - low - size) / (size + space) + 1e-9)) + 1
     return [snap(low + size / 2 + index * (size + space)) for index in range(count)]
 
 
@@ -57,8 +55,7 @@ class CellLayout:
             self.rect("met1", 0, y - row.RAIL_WIDTH / 2, width, y + row.RAIL_WIDTH / 2)
             self.rect("li1", 0, y - row.LI1_RAIL_WIDTH / 2, width, y + row.LI1_RAIL_WIDTH / 2)
             for site in range(self.sites):
-                x = row.site_centre(site)
-                self.cut("mcon", x, y)
+                self.cut("mcon", row.site_centre(site), y)
             self.label("met1.label", name, self.width / 2, y)
 
     def implants(self, lower="nsdm", upper="psdm"):
@@ -121,11 +118,9 @@ class CellLayout:
         return centre
 
     def diffusion(self, kind, first, last, width, contacts):
-        """A diffusion strip from site first to site last, with a gate on each site edge between them.
+        """A strip from site first to site last, grown from the rail side of its band, with gates on the site edges between.
 
-        contacts maps each contacted site to the (low, high) y range its licons may use; the
-        strip spans the band of its kind, nmos from the bottom up and pmos from the top down.
-        Returns {site: (x, [licon centres])}.
+        contacts gives the y range that each contacted site's licons may use. Returns {site: (x, [licon centres])}.
         """
         if width < MODEL_MIN_WIDTH - 1e-9:
             raise DrawError(f"{self.name}: a {kind} finger of {width:g} um is under {MODEL_MIN_WIDTH:g} um; "

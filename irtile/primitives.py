@@ -20,6 +20,12 @@ def contact_span(low, high, size, space):
     return [snap(low + size / 2 + index * (size + space)) for index in range(count)]
 
 
+def licon_column(low, high, kind):
+    """Licon centres between low and high, packed from the rail side of the device kind's band."""
+    centres = contact_span(low, high, rule("licon.1"), rule("licon.2"))
+    return sorted(snap(low + high - centre) for centre in centres) if kind == "pfet" else centres
+
+
 class CellLayout:
     """One row cell under construction: its frame is drawn at once, devices and wires are added by the cell module."""
 
@@ -149,15 +155,13 @@ class CellLayout:
             if not first <= site <= last:
                 raise DrawError(f"{self.name}: a contact in site {site} lies off the diffusion")
             low, high = max(low, bottom + enclosure), min(high, top - enclosure)
-            centres = contact_span(low, high, rule("licon.1"), rule("licon.2"))
-            if kind == "pfet":
-                centres = [snap(low + high - centre) for centre in centres]
+            centres = licon_column(low, high, kind)
             if not centres:
                 raise DrawError(f"{self.name}: no licon fits site {site} of the {kind} between {low:g} and {high:g}")
             x = self.contact_x(site, first, last)
             for y in centres:
                 self.cut("licon1", x, y)
-            placed[site] = (x, sorted(centres))
+            placed[site] = (x, centres)
         return placed
 
     def gate(self, column, y0, y1):
@@ -196,6 +200,11 @@ class CellLayout:
         box = (snap(x - rule("licon.1") / 2), snap(low), snap(x + rule("licon.1") / 2), snap(high))
         self.rect("li1", *box)
         return box
+
+    def rail_strap(self, kind, x, centres):
+        """A strap carried to the li1 rail that feeds the device kind's sources."""
+        reach = rail_reach(kind)
+        return self.strap(x, centres, down_to=reach) if kind == "nfet" else self.strap(x, centres, up_to=reach)
 
     def li1(self, x0, y0, x1, y1):
         self.rect("li1", x0, y0, x1, y1)

@@ -42,6 +42,6 @@ def draw(schematic):
 
     # channels to the rails
     for site in range(first, last + 1):
-        layout.strap(n[site][0], n[site][1], down_to=rail_reach("nfet"))
-        layout.strap(p[site][0], p[site][1], up_to=rail_reach("pfet"))
+        layout.rail_strap("nfet", *n[site])
+        layout.rail_strap("pfet", *p[site])
     return layout.finish()

@@ -1,5 +1,5 @@
 from irtile import template as row
-from irtile.primitives import ANYWHERE, CellLayout, DrawError, rail_reach
+from irtile.primitives import ANYWHERE, CellLayout, DrawError
 from irtile.tech import rule
 
 SITES = 3
@@ -28,8 +28,8 @@ def draw(schematic):
 
     # wiring
     for site in (0, 2):
-        layout.strap(n[site][0], n[site][1], down_to=rail_reach("nfet"))
-        layout.strap(p[site][0], p[site][1], up_to=rail_reach("pfet"))
+        layout.rail_strap("nfet", *n[site])
+        layout.rail_strap("pfet", *p[site])
     layout.strap(n[1][0], n[1][1] + p[1][1])
     layout.pin("A", row.site_centre(0), access)
     layout.pin("Y", row.site_centre(1), access)

@@ -1,5 +1,5 @@
 from irtile import template as row
-from irtile.primitives import CellLayout, contact_span, rail_reach
+from irtile.primitives import CellLayout, licon_column
 from irtile.tech import rule, snap
 
 SITES = 1
@@ -23,11 +23,8 @@ def draw(schematic):
     for (low, high), kind, enclosure in ((p_implant, "nfet", "psd.5a"), (n_implant, "pfet", "nsd.5a")):
         low, high = snap(low + rule(enclosure)), snap(high - rule(enclosure))
         layout.rect("tap", x - rule("licon.1") / 2, low, x + rule("licon.1") / 2, high)
-        centres = contact_span(low + rule("licon.7"), high - rule("licon.7"), rule("licon.1"), rule("licon.2"))
-        if kind == "pfet":
-            centres = [snap(low + high - centre) for centre in centres]
+        centres = licon_column(low + rule("licon.7"), high - rule("licon.7"), kind)
         for y in centres:
             layout.cut("licon1", x, y)
-        reach = rail_reach(kind)
-        layout.strap(x, centres, **({"down_to": reach} if kind == "nfet" else {"up_to": reach}))
+        layout.rail_strap(kind, x, centres)
     return layout.finish()

@@ -1,5 +1,5 @@
 from irtile import template as row
-from irtile.primitives import ANYWHERE, CellLayout, rail_reach
+from irtile.primitives import ANYWHERE, CellLayout
 from irtile.tech import rule
 
 SITES = 3
@@ -24,8 +24,8 @@ def draw(schematic):
     layout.poly_bar(row.gate_column(2), row.site_centre(2))
 
     # sources
-    layout.strap(n[0][0], n[0][1], down_to=rail_reach("nfet"))
-    layout.strap(p[2][0], p[2][1], up_to=rail_reach("pfet"))
+    layout.rail_strap("nfet", *n[0])
+    layout.rail_strap("pfet", *p[2])
 
     # HI runs up site 0 and across to the pfet drain
     drain = layout.strap(p[1][0], p[1][1])

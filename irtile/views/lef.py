@@ -48,9 +48,9 @@ def direction(schematic, port):
 def macro_lef(cell, schematic, width, kind, generator):
     """The abstract of a row cell, read from its drawn shapes and labels."""
     li1, met1 = on_layer(cell, "li1"), on_layer(cell, "met1")
-    labels = {(text.layer, text.texttype): {} for text in cell.labels}
+    labels = {}
     for text in cell.labels:
-        labels[(text.layer, text.texttype)].setdefault(text.text, text.origin)
+        labels.setdefault((text.layer, text.texttype), {}).setdefault(text.text, text.origin)
     used = set()
     lines = [f"# {generator}", HEADER.rstrip("\n"), f"MACRO {cell.name}", f"  CLASS {kind} ;", f"  FOREIGN {cell.name} ;",
              "  ORIGIN 0.000 0.000 ;", f"  SIZE {number(width)} BY {number(row.ROW_HEIGHT)} ;", "  SYMMETRY X Y ;",

@@ -10,9 +10,11 @@ define timed
 	echo "stage $(1): $$(echo "$$start $$(date +%s.%N)" | awk '{ printf "%.1f", $$2 - $$1 }') s"; exit $$status
 endef
 
-.PHONY: all deps cells views signoff pending test clean
+DRAWN = $$($(PY) -c "from irtile.cells import CELLS; print(*CELLS)")
 
-all: deps cells signoff pending
+.PHONY: all deps cells extract characterise timing views signoff pending test bench-char clean
+
+all: deps cells extract characterise timing signoff pending
 
 # The package itself is never installed into the venv: commands run from the project's root, so the
 # copies that the faults check makes import their own patched sources.
@@ -27,9 +29,21 @@ deps:
 cells:
 	$(call timed,cells and LEF,$(PY) -m irtile.build)
 
-views: cells
-	mkdir -p lef
+extract: cells
+	$(call timed,signoff extract,$(SIGNOFF) extract $(CONFIGS) $(DRAWN))
+
+characterise:
+	$(call timed,characterisation,$(PY) -m irtile.characterise)
+
+timing:
+	$(call timed,timing views,$(PY) -m irtile.views.liberty --results build/char/results --out build/lib \
+		&& $(PY) -m irtile.views.verilog --lib build/lib/irtile__tt_025C_1v80.lib --out build/verilog)
+
+views: extract characterise timing
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 signoff:
 	$(call timed,signoff run,for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done)
@@ -40,6 +54,10 @@ pending:
 
 test: deps
 	$(call timed,pytest,$(PY) -m pytest -q)
+
+# one session against a model load for every transient, both serial
+bench-char: deps extract
+	$(PY) -m irtile.characterise.benchmark inv_2
 
 clean:
 	rm -rf build

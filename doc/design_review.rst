@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything and one case that the characteriser's time-step runs found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ This table lists the findings of the design review of the architecture in the re
    * - Switching a session from tt to ss by altering the ``sw_`` parameters drops those that carry a Monte Carlo term with only a note in the log, so ss delays come out fast. A temperature set before ``reset`` is also lost.
      - Serious
      - Load the ``ss`` section once and select the corner with ``alterparam corner_factor`` and ``reset``, then set temperature and supply. One transition is repeated in a fresh ss session and must agree within 1 %.
-     - The characteriser is not written yet. The pending row ``plan:characteriser:corner_switch`` holds the corner switch and its check.
+     - ``tests/test_characterise.py`` runs one inv_2 transition at ss after tt in one session and again in a fresh session that loads the ss section at 100 C and 1.60 V, and holds the two delays within 1 %.
    * - When a column has one net on top and another below, the router puts the second net on the next track, and the via landings of the two nets break m1.2 and m2.2.
      - Serious
      - A subnet keeps one empty track below every predecessor with which it shares a column. A test channel with such a column must pass both decks.
@@ -30,7 +30,7 @@ This table lists the findings of the design review of the architecture in the re
    * - ngspice reports an ``alter`` of a missing device or a garbled netlist line only in its log and exits with 0, so a wrong measurement passes.
      - Serious
      - A session fails on any log line that begins with "Error", on any ignored line or skipped command, and on any missing measurement. Tests give a garbled line and a misspelled load, and both must fail.
-     - The characteriser is not written yet. The pending row ``plan:characteriser:log_faults`` holds the check and its two tests.
+     - ``tests/test_characterise.py`` gives a garbled netlist line, an ``alter`` of a load that does not exist, a missing model file and an output that never moves, and each run must fail. It also holds each log pattern and a garbled or missing result line.
    * - The channel that no dogleg can break has no layout, so listing it for sign-off makes the run fail on a missing GDS.
      - Minor
      - Only routable channels are listed for sign-off. The unbreakable channel is a pytest case that expects the router's error with the nets and columns named.
@@ -42,11 +42,11 @@ This table lists the findings of the design review of the architecture in the re
    * - The characteriser took its expected outputs from a Verilog model written from the Liberty that the characteriser makes, so a new cell could never be characterised.
      - Minor
      - Each function is stated once by hand as a Verilog model without delays, and the specify block is added from the Liberty afterwards.
-     - This is partly met. The function models of inv_2 and tie are written by hand, and the logic check of ``signoff run signoff/irtile.toml`` simulates their extracted netlists against them. Writing the Verilog view with delays from the Liberty waits for the characteriser, under the pending row ``plan:views:verilog``.
+     - ``irtile/characterise/function.py`` simulates ``cells/NAME.v`` in Icarus Verilog for the expected outputs, with its cases in ``tests/test_function.py``. ``irtile/views/verilog.py`` writes ``verilog/NAME.v`` from the function model and the tt Liberty, and the logic, liberty and rebuilt checks of ``signoff run signoff/irtile.toml`` read it.
    * - Seven by seven tables for every cell at two corners, run with a time step fine enough for accurate delays, did not fit the 60-minute CI budget.
      - Minor
      - The adders use five by five tables. The largest time step is stated and held within 0.5 ps of a 1 ps run. The stage budget counts the installs and the regression and leaves slack for a slower machine.
-     - The characteriser is not written yet. The pending rows ``plan:characteriser:sessions`` and ``plan:characteriser:time_step`` hold the tables and the step check. ``make`` prints each stage's wall time, but with no characterisation stage the total has not been measured.
+     - ``irtile/characterise/library.py`` gives the adders the five by five grid. ``tests/test_characterise.py`` holds one delay at the largest step within 0.5 ps of a 1 ps run. ``make`` prints the characterisation stage's wall time, which has not yet been measured with an adder.
    * - The worst carry ripple was to be timed on CI rising with one input pattern. On CI falling the bridge charges CON through three series PMOS devices where the mirror gate uses two, and the opposite pattern uses the bridge's other path, so one edge can name the wrong macro faster.
      - Serious
      - Time CI rising and falling, each with A = 0xFF, B = 0 and with A = 0, B = 0xFF. Report the slowest case of each macro and compare OpenSTA on that same edge.
@@ -55,5 +55,9 @@ This table lists the findings of the design review of the architecture in the re
      - Serious
      - Extract the kit adder's layout with ``signoff extract`` and the same settings as irtile's cells, simulate that netlist, and give its area and energy beside ours.
      - The carry delay figure is not made yet. The pending row ``plan:study:kit_adder_extracted`` holds it.
+   * - A largest step of 10 ps, which the plan's timings assumed, moved inv_2's output slews by up to 2.9 ps from a 1 ps run, past the 2 ps that the arcs check allows on a small slew.
+     - Minor
+     - The largest step is 5 ps, which kept delays within 0.24 ps and slews within 0.74 ps of the 1 ps tables at both corners. The adders' characterisation costs about twice the plan's estimate.
+     - ``python -m irtile.characterise inv_2 --step S`` for S of 1, 5 and 10 gave the three sets of tables. ``tests/test_characterise.py`` holds the delay that moved most.
 
-The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the five drawn cells, each drawn inside areaid.standardc. The self-dual bridge networks, leakage rebuilt whatever the state order and the fit of a 28-transistor mirror adder in 18 sites are not yet checked here.
+The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the five drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. The self-dual bridge networks and the fit of a 28-transistor mirror adder in 18 sites are not yet checked here.

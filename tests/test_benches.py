@@ -1,0 +1,84 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = Path(__file__).resolve().parent / "cases" / "benches"
+LIMITS = ROOT / "signoff" / "irtile.limits.toml"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+# case, figure, what the case holds, and the bound it lies past
+PAST = [
+    ("tap_leaky", "tap.leakage_pa", 1.1, "max"),
+    ("tap_sourcing", "tap.leakage_pa", -1.1, "min"),
+    ("tap_wide", "tap.cap_ff", 0.55, "max"),
+    ("fill_1_leaky", "fill_1.leakage_pa", 1.1, "max"),
+    ("fill_1_sourcing", "fill_1.leakage_pa", -1.1, "min"),
+    ("fill_1_wells", "fill_1.cap_ff", 0.55, "max"),
+    ("decap_6_leaky", "decap_6.leakage_pa", 1.1, "max"),
+    ("decap_6_small", "decap_6.cap_ff", 8.9, "min"),
+]
+
+
+def rows():
+    return {row["figure"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+
+
+# The cell's netlist stands where signoff puts the extracted one, and vdd is set as a corner sets it.
+def simulate(tmp_path, bench, netlist=None, vdd=1.8):
+    title, *body = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    included = [f".include {netlist}"] if netlist else []
+    deck = tmp_path / f"{bench}.sp"
+    deck.write_text("\n".join([title, f".param vdd={vdd}", *included, *body, ".end", ""]))
+    (tmp_path / ".spiceinit").write_text("")
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(tmp_path)}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+@pytest.mark.parametrize("case, figure, held, bound", PAST)
+def test_case_just_past_a_limit_reads_past_it(tmp_path, case, figure, held, bound):
+    bench, name = figure.split(".")
+    code, text = simulate(tmp_path, bench, CASES / f"{case}.spice")
+    assert code == 0, text
+    value = figures(text)[name]
+    assert value == pytest.approx(held, rel=1e-3)
+    limit = rows()[figure][bound]
+    assert value > limit if bound == "max" else value < limit
+
+
+def test_every_bound_of_the_benches_has_a_case_past_it():
+    benches = {path.stem for path in BENCHES.glob("*.sp")}
+    bounds = {(figure, bound) for figure, row in rows().items() if figure.split(".")[0] in benches
+              for bound in ("min", "max") if bound in row}
+    assert bounds == {(figure, bound) for _, figure, _, bound in PAST}
+
+
+def test_leakage_follows_vdd(tmp_path):
+    code, text = simulate(tmp_path, "tap", CASES / "tap_leaky.spice", vdd=1.6)
+    assert code == 0, text
+    assert figures(text)["leakage_pa"] == pytest.approx(1.1 * 1.6 / 1.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["tap", "fill_1", "decap_6"])
+def test_missing_cell_prints_no_figure(tmp_path, bench):
+    code, text = simulate(tmp_path, bench)
+    assert code != 0
+    assert "unknown subckt: xdut" in text
+    assert figures(text) == {}
+
+
+def test_cell_with_other_ports_prints_no_figure(tmp_path):
+    code, text = simulate(tmp_path, "decap_6", CASES / "decap_6_ports.spice")
+    assert code != 0
+    assert "Too many parameters for subcircuit" in text
+    assert figures(text) == {}

@@ -19,7 +19,7 @@ Each cell has a hand-written schematic `cells/NAME.spice`, which states the devi
 
 ## Tools
 
-The project needs Python 3.11 with `venv`, GNU Make, and the machine's tools Magic, Netgen, KLayout and ngspice, and the sign-off command `signoff`. `signoff run signoff/irtile.toml` judges the library; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which `make` prints.
+The project needs Python 3.11 with `venv`, GNU Make, and the machine's tools Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA and Yosys, and the sign-off command `signoff`. `signoff run signoff/irtile.toml` judges the library; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which `make` prints.
 
 ## Use
 
@@ -27,7 +27,8 @@ The project needs Python 3.11 with `venv`, GNU Make, and the machine's tools Mag
 |---|---|
 | `make` | installs the Python dependencies into `build/venv`, builds every view into `build/`, runs `signoff run` and prints `signoff/pending` |
 | `make test` | installs the Python dependencies and runs pytest |
-| `make views` | copies the built LEF into `lef/`, where it is committed |
+| `make views` | builds the LEF, Liberty and Verilog views and copies them into `lef/`, `lib/` and `verilog/`, where they are committed |
+| `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a transient, and prints the ratio |
 
 Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`.
 
@@ -39,5 +40,28 @@ Each stage prints its wall time. `.ci/run` installs what it needs and runs `make
 | LEF and the site LEF | `python -m irtile.build`, into `build/lef/` | `lef/`, by `make views` |
 | schematic | written by hand | `cells/NAME.spice` |
 | function model | written by hand | `cells/NAME.v` |
+| extracted netlist | `signoff extract`, into `build/extracted/` | no |
+| Liberty | `python -m irtile.characterise` and `python -m irtile.views.liberty`, into `build/lib/` | `lib/`, by `make views` |
+| Verilog | `python -m irtile.views.verilog`, the function model with a specify block from the tt Liberty, into `build/verilog/` | `verilog/`, by `make views` |
+
+## Timing views
+
+The characteriser measures each cell on the netlist that `signoff extract` writes, in ngspice sessions of one thread each. A session loads the `ss` section of the kit's combined models once and selects a corner with `alterparam corner_factor` (0 for tt, 1 for ss) and `reset`, then sets the temperature and supply. Sessions run side by side, one run folder each under `build/char/sessions/`, and a session fails on any ngspice error, ignored line or skipped command, on a missing measurement, and on an output that does not settle within 10 % of the rail that the function model gives. Expected outputs come from the function model, simulated in Icarus Verilog.
+
+| item | value |
+|---|---|
+| libraries | `lib/irtile__tt_025C_1v80.lib` (tt, 25 C, 1.80 V) and `lib/irtile__ss_100C_1v60.lib` (ss, 100 C, 1.60 V) |
+| input slew, single-stage cells | 0.01, 0.025, 0.06, 0.15, 0.35, 0.8 and 1.5 ns |
+| output load, single-stage cells | 0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06 and 0.15 pF |
+| input slew, adders | 0.01, 0.04, 0.15, 0.5 and 1.5 ns |
+| output load, adders | 0.0005, 0.002, 0.008, 0.025 and 0.08 pF |
+| input waveform | a straight ramp |
+| delay threshold | 50 % |
+| slew thresholds | 20 % and 80 % |
+| largest time step | 5 ps |
+
+An arc's delay at each point is that of the slowest side state of its sense, and its slew the largest. Its internal energy is the mean over side states of the energy drawn from the supply, less leakage and, for a rising output, the load's C V squared. Pin capacitance is the charge from the input's source over the swing, at the middle slew and the smallest load, the largest over side states. Leakage is taken from an operating point at every input state. The Verilog view's delays are the tt tables' middle points.
+
+tap, fill_1 and decap_6 have no logic. Each has a bench in `benches/` whose spec rows in `signoff/irtile.limits.toml` bound its leakage and its capacitance between the rails, in place of the logic and arcs checks.
 
 The design review and the test or run that covers each of its findings are in `doc/design_review.rst`.

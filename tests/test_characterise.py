@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from irtile.characterise import function, library, session
+from irtile.characterise.__main__ import main
 from irtile.characterise.session import Corner, Operating, SessionError, Transient
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,7 +88,8 @@ def test_alter_of_a_load_that_does_not_exist_fails(tmp_path, monkeypatch):
     transient = session.Deck.transient
     monkeypatch.setattr(session.Deck, "transient",
                         lambda self, index, job: [line.replace("alter cl0_y", "alter cl9_y") for line in transient(self, index, job)])
-    with pytest.raises(SessionError, match="no such device"):
+    with pytest.raises(SessionError, match="inv_2 at tt_025C_1v80, A rise, slew 0.06 ns, load 0.004 pF: ngspice "
+                                           "reported 'Error: no such device"):
         session.run([edge(schematic_netlist(), TT)], tmp_path)
 
 
@@ -162,6 +164,17 @@ def test_log_faults_fail(line):
         session.check_log("Circuit: * irtile\n" + line + "\n", "session.log")
 
 
+def test_log_fault_names_the_run_under_way():
+    jobs = [state(schematic_netlist(), TT, 0), state(schematic_netlist(), SS, 1)]
+    with pytest.raises(SessionError, match="session.log:4: inv_2 at ss_100C_1v60, state A=1: ngspice reported"):
+        session.check_log("irtile-run 0\nirtile 0 level_Y 1.8\nirtile-run 1\nError: singular matrix\n", "session.log", jobs)
+
+
+def test_log_fault_before_any_run_names_the_loading():
+    with pytest.raises(SessionError, match="while loading the deck"):
+        session.check_log("Error: too few nodes: r9 n4\nirtile-run 0\n", "session.log", [state(schematic_netlist(), TT, 0)])
+
+
 def test_clean_log_passes():
     session.check_log("Circuit: * irtile\nNo. of Data Rows : 216\nirtile 0 delay_Y 2.5e-11\n", "session.log")
 
@@ -178,7 +191,7 @@ def test_result_line_is_read():
 @pytest.mark.parametrize("line", ["irtile 0 level_Y 1.8 supply_current", "irtile zero level_Y 1.8",
                                   "irtile 0 level_Y high supply_current 1", "irtile 3 level_Y 1.8 supply_current 1"])
 def test_garbled_result_line_fails(line):
-    with pytest.raises(SessionError, match="cannot read"):
+    with pytest.raises(SessionError, match="session.log:1: cannot read"):
         results([state(schematic_netlist(), TT, 0)], line)
 
 
@@ -326,3 +339,32 @@ def test_pin_charge_is_positive_for_a_gate_on_both_edges():
     netlist = schematic_netlist()
     assert library.pin_charge(edge(netlist, TT, "rise"), {"input_charge": -9e-15}) == pytest.approx(5e-15)
     assert library.pin_charge(edge(netlist, TT, "fall"), {"input_charge": 9e-15}) == pytest.approx(5e-15)
+
+
+# a whole characterisation of a two-input gate
+
+NAND = CASES / "nand2"
+
+
+def test_two_input_gate_gives_its_arcs_leakage_and_capacitance(tmp_path):
+    cell = dataclasses.replace(library.load_cell("nand2", NAND, NAND), grid=library.Grid((0.01, 0.15), (0.0005, 0.01)))
+    measured = library.run_all(cell.jobs(TT), tmp_path, 1)
+    figures = library.tables(cell, TT, measured)
+    assert [(arc["related"], arc["pin"], arc["sense"]) for arc in figures["arcs"]] == [
+        ("A", "Y", "negative_unate"), ("B", "Y", "negative_unate")]
+    assert [entry["state"] for entry in figures["leakage_nw"]] == [
+        {"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+    for arc in figures["arcs"]:
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            rows = arc[table]
+            assert all(value > 0 for row in rows for value in row)
+            assert rows[0][1] > rows[0][0] and rows[1][0] > rows[0][0]
+    for pin in ("A", "B"):
+        assert 0.001 < figures["capacitance_pf"][pin]["rise"] < 0.01
+
+
+def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
+    code = main(["inv_2", "--extracted", str(tmp_path), "--out", str(tmp_path / "char")])
+    assert code == 1
+    assert "the extracted netlist of inv_2 is missing" in capsys.readouterr().err
+    assert not (tmp_path / "char" / "results").exists()

@@ -17,7 +17,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted", type=Path)
     parser.add_argument("--models", default=schematic.CELLS, type=Path, help="folder of the function models")
     parser.add_argument("--out", default="build/char", type=Path)
-    parser.add_argument("--workers", default=os.cpu_count() or 1, type=int)
+    parser.add_argument("--workers", default=len(os.sched_getaffinity(0)), type=int, help="default: as nproc gives")
     parser.add_argument("--step", default=session.LARGEST_STEP * 1e12, type=float, help="largest time step in ps")
     args = parser.parse_args(argv)
     try:

@@ -5,7 +5,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-MODELS = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+from irtile import tech
+
+MODELS = Path(tech.KIT) / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # Every corner shift of the continuous models is written as corner_factor times the shift, so a session
 # that loads the ss section once reaches tt with corner_factor = 0. Altering the sw_ parameters one by
@@ -29,6 +31,7 @@ LARGEST_STEP = 5e-12
 LOG_FAULTS = re.compile(r"^\s*error|ignored|skipped|could not find|aborted|timestep too small|failed!", re.I)
 
 RESULT = "irtile"
+STARTED = "irtile-run"
 
 
 class SessionError(Exception):
@@ -167,12 +170,12 @@ class Deck:
                 lines.append(f"{self.load(cell, port)} {self.node(cell, port)} 0 1e-15")
         lines += [".control", "set noaskquit"]
         corner = None
-        for number_, job in enumerate(self.jobs):
+        for index, job in enumerate(self.jobs):
             if job.corner != corner:
                 corner = job.corner
                 lines += self.corner(corner)
-            lines.append(f"* run {number_}: {job.describe()}")
-            lines += self.transient(number_, job) if isinstance(job, Transient) else self.operating(number_, job)
+            lines += [f"* run {index}: {job.describe()}", f"echo {STARTED} {index}"]
+            lines += self.transient(index, job) if isinstance(job, Transient) else self.operating(index, job)
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -250,15 +253,20 @@ def expected_keys(job):
     return keys + ["supply_charge", "input_charge"]
 
 
-def check_log(text, log):
-    for number_, line in enumerate(text.splitlines(), 1):
-        if LOG_FAULTS.search(line):
-            raise SessionError(f"{log}:{number_}: ngspice reported {line.strip()!r}")
+def check_log(text, log, jobs=()):
+    """Refuse a log with a fault in it, naming the run that was under way, or the loading of the deck."""
+    during = "while loading the deck"
+    for row, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words[:1] == [STARTED] and len(words) == 2 and words[1].isdigit() and int(words[1]) < len(jobs):
+            during = jobs[int(words[1])].describe()
+        elif LOG_FAULTS.search(line):
+            raise SessionError(f"{log}:{row}: {during}: ngspice reported {line.strip()!r}")
 
 
 def parse(text, jobs, log):
     found = {}
-    for number_, line in enumerate(text.splitlines(), 1):
+    for row, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if words[:1] != [RESULT]:
             continue
@@ -269,7 +277,7 @@ def parse(text, jobs, log):
                 raise ValueError
             found[index] = {key: float(value) for key, value in zip(pairs[::2], pairs[1::2])}
         except (ValueError, IndexError):
-            raise SessionError(f"{log}:{number_}: cannot read the result line {line.strip()!r}") from None
+            raise SessionError(f"{log}:{row}: cannot read the result line {line.strip()!r}") from None
     for index, job in enumerate(jobs):
         values = found.get(index)
         missing = [key for key in expected_keys(job) if values is None or key not in values]
@@ -304,11 +312,15 @@ def run(jobs, folder, model_file=None):
     deck, log = folder / "session.sp", folder / "session.log"
     deck.write_text(Deck(jobs, model_file or models()).text())
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=environment)
-    text = log.read_text(errors="replace")
-    check_log(text, log)
+    # ngspice writes errors unbuffered and echoes buffered, so only its own log keeps them in order
+    rest = folder / "session.out"
+    log.unlink(missing_ok=True)
+    with open(rest, "w") as out:
+        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    check_log(text, log, jobs)
+    check_log(rest.read_text(errors="replace"), rest)
     if done.returncode:
         raise SessionError(f"{log}: ngspice exited with {done.returncode}")
     results = parse(text, jobs, log)

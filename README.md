@@ -60,7 +60,7 @@ The characteriser measures each cell on the netlist that `signoff extract` write
 | slew thresholds | 20 % and 80 % |
 | largest time step | 5 ps |
 
-An arc's delay at each point is that of the slowest side state of its sense, and its slew the largest. Its internal energy is the mean over side states of the energy drawn from the supply, less leakage and, for a rising output, the load's C V squared. Pin capacitance is the charge from the input's source over the swing, at the middle slew and the smallest load, the largest over side states. Leakage is taken from an operating point at every input state. The Verilog view's delays are the tt tables' middle points.
+An arc's delay at each point is that of the slowest side state of its sense, and its slew the largest. Its internal energy is the mean over side states of the energy drawn from the supply, less leakage and, for a rising output, the load's C V squared. An edge that moves two outputs gives each of them half of that energy. Pin capacitance is the charge from the input's source over the swing, at the middle slew and the smallest load, the largest over side states. Leakage is taken from an operating point at every input state. The Verilog view's delays are the tt tables' middle points.
 
 tap, fill_1 and decap_6 have no logic. Each has a bench in `benches/` whose spec rows in `signoff/irtile.limits.toml` bound its leakage and its capacitance between the rails, in place of the logic and arcs checks.
 

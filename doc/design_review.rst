@@ -58,6 +58,6 @@ This table lists the findings of the design review of the architecture in the re
    * - A largest step of 10 ps, which the plan's timings assumed, moved inv_2's output slews by up to 2.9 ps from a 1 ps run, past the 2 ps that the arcs check allows on a small slew.
      - Minor
      - The largest step is 5 ps, which kept delays within 0.24 ps and slews within 0.74 ps of the 1 ps tables at both corners. The adders' characterisation costs about twice the plan's estimate.
-     - ``python -m irtile.characterise inv_2 --step S`` for S of 1, 5 and 10 gave the three sets of tables. ``tests/test_characterise.py`` holds the delay that moved most.
+     - ``python -m irtile.characterise inv_2 --step S`` for S of 1, 5 and 10, at commit bebb7e5, gave the three sets of tables. ``tests/test_characterise.py`` holds the delay that moved most.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the five drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. The self-dual bridge networks and the fit of a 28-transistor mirror adder in 18 sites are not yet checked here.

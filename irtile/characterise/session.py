@@ -22,9 +22,8 @@ SETTLE_PER_FARAD = 40e3
 LOW_THRESHOLD = 0.2
 HIGH_THRESHOLD = 0.8
 
-# The largest transient step. Over the 7 by 7 tables of inv_2 at both corners (python -m irtile.characterise
-# inv_2 --step 1, 5 and 10), 10 ps moved delays by up to 0.61 ps and slews by up to 2.9 ps from the 1 ps
-# tables, past the 2 ps that signoff's arcs check allows on a small slew, and 5 ps by 0.24 ps and 0.74 ps.
+# Not the plan's 10 ps, which moved inv_2's slews by up to 2.9 ps from a 1 ps run, past the 2 ps that
+# signoff's arcs check allows on a small slew. The design review table names the run.
 LARGEST_STEP = 5e-12
 
 # A line that ngspice prints while it goes on and exits with 0.

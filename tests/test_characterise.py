@@ -1,6 +1,4 @@
 import dataclasses
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -48,19 +46,16 @@ echo fresh $&delay
 """
 
 
-def test_ss_after_tt_matches_a_fresh_ss_session_within_one_percent(tmp_path, extracted):
+def test_ss_after_tt_matches_a_fresh_ss_session_within_one_percent(tmp_path, extracted, plain_ngspice):
     netlist = session.read_netlist("inv_2", extracted)
     switched = session.run([edge(netlist, TT), edge(netlist, SS)], tmp_path / "switched")[1]["delay_Y"]
 
     job = edge(netlist, SS)
-    deck = tmp_path / "fresh.sp"
-    deck.write_text(FRESH.format(models=session.models(), netlist=netlist.path, temp=SS.temp, vdd=SS.vdd,
-                                 start=session.RAMP_START, end=session.RAMP_START + session.ramp(job.slew),
-                                 load=job.load * 1e-12, stop=job.stop(), step=job.step, half=SS.vdd / 2))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    session.check_log(done.stdout + done.stderr, deck)
-    fresh = float(next(line.split()[1] for line in done.stdout.splitlines() if line.startswith("fresh ")))
+    log = plain_ngspice(tmp_path, "fresh", FRESH.format(
+        models=session.models(), netlist=netlist.path, temp=SS.temp, vdd=SS.vdd, start=session.RAMP_START,
+        end=session.RAMP_START + session.ramp(job.slew), load=job.load * 1e-12, stop=job.stop(), step=job.step,
+        half=SS.vdd / 2))
+    fresh = float(next(line.split()[1] for line in log.splitlines() if line.startswith("fresh ")))
     assert abs(switched - fresh) <= 0.01 * fresh
 
 
@@ -252,7 +247,7 @@ def fake_measurements(cell, corner, delay_of):
             measured[job] = {"supply_current": -1e-12}
             continue
         values = {"supply_charge": -1e-15, "input_charge": -2e-15 if job.direction == "rise" else 2e-15}
-        for (name, before), (_, after) in zip(job.expected_before, job.expected_after):
+        for name, before, after in job.outputs():
             if before != after:
                 values[f"delay_{name}"] = delay_of(job)
                 values[f"slew_{name}"] = delay_of(job) / 2

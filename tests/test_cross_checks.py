@@ -2,11 +2,7 @@ import ast
 import dataclasses
 import functools
 import operator
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
@@ -14,7 +10,6 @@ from irtile import schematic, tech
 from irtile.characterise import library, session
 
 CORNER = "tt_025C_1v80"
-COMBINED = Path("sky130A") / "libs.tech" / "combined"
 LIBRARY = "sky130.lib.spice"
 PARAMETERS = ["continuous/parameters_fet_tt.spice", "continuous/models_global.spice"]
 TRANSISTORS = "continuous/models_fet.spice"
@@ -50,10 +45,11 @@ class Finger:
 
 
 def kit_file(name):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CrossCheckError("PDK_ROOT is not set, so the kit's device models cannot be read")
-    path = Path(root) / COMBINED / name
+    """A file beside the combined models that the characteriser loads."""
+    try:
+        path = session.models().parent / name
+    except session.SessionError as error:
+        raise CrossCheckError(str(error)) from None
     if not path.is_file():
         raise CrossCheckError(f"{path}: missing from the kit")
     return path
@@ -239,15 +235,12 @@ def rising_charge(fingers, capacitors, vdd):
     return charge
 
 
-def plain_leakage(netlist, corner, level, folder):
+def plain_leakage(netlist, corner, level, folder, plain_ngspice):
     """Leakage in watts with A held at a level, from a deck of its own at the kit's tt section."""
-    if shutil.which("ngspice") is None:
-        raise CrossCheckError("ngspice is not on PATH")
     unknown = [port for port in netlist.ports if port not in NODES]
     if unknown:
         raise CrossCheckError(f"{netlist.path}: port {unknown[0]} is none of {', '.join(NODES)}")
-    deck, log = folder / "leakage.sp", folder / "leakage.log"
-    deck.write_text("\n".join([
+    text = plain_ngspice(folder, "leakage", "\n".join([
         "* written by tests/test_cross_checks.py",
         f'.lib "{kit_file(LIBRARY)}" tt',
         f'.include "{netlist.path}"',
@@ -259,13 +252,7 @@ def plain_leakage(netlist, corner, level, folder):
         ".end",
         "",
     ]))
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text(errors="replace")
-    if done.returncode:
-        raise CrossCheckError(f"{log}: ngspice exited with {done.returncode}")
-    session.check_log(text, log)
+    log = folder / "leakage.log"
     found = SUPPLY_BRANCH.findall(text)
     if len(found) != 1:
         raise CrossCheckError(f"{log}: {len(found)} lines give the current of vdd, not one")
@@ -304,12 +291,12 @@ def test_input_capacitance_against_the_gate_oxide(characterised):
                                     f"gate oxide, ratio {ratio:.3f}")
 
 
-def test_leakage_against_a_plain_operating_point(characterised, tmp_path):
+def test_leakage_against_a_plain_operating_point(characterised, tmp_path, plain_ngspice):
     cell, corner, figures = characterised
     measured = {one["state"]["A"]: one["value"] * 1e-9 for one in figures["leakage_nw"]}
     assert sorted(measured) == [0, 1]
     # A high leaves the pfet_01v8 fingers off, and they leak far more than the off nfet_01v8_lvt fingers of A low.
-    plain = plain_leakage(cell.netlist, corner, 1, tmp_path)
+    plain = plain_leakage(cell.netlist, corner, 1, tmp_path, plain_ngspice)
     # Both decks load the same models and differ only in how they reach tt, so a gap past 2 % is a fault.
     assert abs(measured[1] / plain - 1) < 0.02, (f"A=1: {measured[1] * 1e9:.5g} nW characterised, "
                                                  f"{plain * 1e9:.5g} nW from the plain deck")

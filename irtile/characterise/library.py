@@ -144,7 +144,7 @@ def energy(job, values, leakage):
     after = dict(before, **{job.pin: 1 if job.direction == "rise" else 0})
     window = job.stop() - session.RAMP_START
     leaked = window * (leakage[tuple(sorted(before.items()))] + leakage[tuple(sorted(after.items()))]) / 2
-    rising = sum(1 for (_, old), (_, new) in zip(job.expected_before, job.expected_after) if new > old)
+    rising = sum(1 for _, before, after in job.outputs() if after > before)
     return drawn - leaked - rising * job.load * 1e-12 * vdd * vdd
 
 
@@ -190,8 +190,8 @@ def tables(cell, corner, measured, step=session.LARGEST_STEP):
         return lambda runs, pin: max(values[f"{key}_{pin}"] for _, values in runs) * 1e9
 
     def mean_energy(runs, pin):
-        shares = [energy(job, values, leakage) / sum(1 for (_, a), (_, b) in zip(job.expected_before, job.expected_after)
-                                                     if a != b) for job, values in runs]
+        shares = [energy(job, values, leakage) / sum(1 for _, before, after in job.outputs() if after != before)
+                  for job, values in runs]
         return sum(shares) / len(shares) * 1e12
 
     arcs = []

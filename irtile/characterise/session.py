@@ -71,6 +71,10 @@ class Transient:
         return (f"{self.netlist.cell} at {self.corner.name}, {self.pin} {self.direction}"
                 f"{' with ' + side if side else ''}, slew {self.slew:g} ns, load {self.load:g} pF")
 
+    def outputs(self):
+        """(output, level before, level after) of every output."""
+        return [(name, before, after) for (name, before), (_, after) in zip(self.expected_before, self.expected_after)]
+
     def stop(self):
         return RAMP_START + ramp(self.slew) + SETTLE + SETTLE_PER_FARAD * self.load * 1e-12
 
@@ -206,7 +210,7 @@ class Deck:
             lines.append(f"alter {self.load(cell, name)} = {number(job.load * 1e-12)}")
         lines.append(f"tran 1e-12 {number(stop)} 0 {number(job.step)}")
         names = []
-        for (name, before), (_, after) in zip(job.expected_before, job.expected_after):
+        for name, before, after in job.outputs():
             node = f"v({self.node(cell, name)})"
             lines.append(f"meas tran first_{name} find {node} at={number(start)}")
             lines.append(f"meas tran last_{name} find {node} at={number(settled)}")
@@ -247,7 +251,7 @@ def expected_keys(job):
     if isinstance(job, Operating):
         return [f"level_{name}" for name, _ in job.expected] + ["supply_current"]
     keys = []
-    for (name, before), (_, after) in zip(job.expected_before, job.expected_after):
+    for name, before, after in job.outputs():
         keys += [f"first_{name}", f"last_{name}"] + ([f"delay_{name}", f"slew_{name}"] if before != after else [])
     return keys + ["supply_charge", "input_charge"]
 

@@ -1,0 +1,27 @@
+* fa_fb_1 with a CO inverter of n 0.64 p 0.84, which no row of the sweep holds
+.subckt fa_fb_1 A B CI S CO VPWR VGND VPB VNB
+XCARRY_N1 CON A carry_down_left VNB sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15
+XCARRY_N2 carry_down_left B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15
+XCARRY_N3 CON B carry_down_right VNB sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15
+XCARRY_N4 carry_down_right A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15
+XCARRY_N5 carry_down_left CI carry_down_right VNB sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15
+XCARRY_P1 CON A carry_up_left VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XCARRY_P2 carry_up_left B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XCARRY_P3 CON B carry_up_right VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XCARRY_P4 carry_up_right A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XCARRY_P5 carry_up_left CI carry_up_right VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XSUM_N1 SN A sum_down_left VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XSUM_N2 sum_down_left CON VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XSUM_N3 SN CON sum_down_right VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XSUM_N4 sum_down_right CI VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XSUM_N5 sum_down_left B sum_down_right VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XSUM_P1 SN A sum_up_left VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XSUM_P2 sum_up_left CON VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XSUM_P3 SN CON sum_up_right VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XSUM_P4 sum_up_right CI VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XSUM_P5 sum_up_left B sum_up_right VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XCO_N CO CON VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XCO_P CO CON VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XS_N S SN VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XS_P S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends fa_fb_1

@@ -12,7 +12,7 @@ endef
 
 DRAWN = $$($(PY) -c "from irtile.cells import CELLS; print(*CELLS)")
 
-.PHONY: all deps cells extract characterise timing views signoff pending test bench-char clean
+.PHONY: all deps cells lef extract characterise timing views signoff pending test bench-char clean
 
 all: deps cells extract characterise timing signoff pending
 
@@ -39,9 +39,12 @@ timing:
 	$(call timed,timing views,$(PY) -m irtile.views.liberty --results build/char/results --out build/lib \
 		&& $(PY) -m irtile.views.verilog --lib build/lib/irtile__tt_025C_1v80.lib --out build/verilog)
 
-views: extract characterise timing
-	mkdir -p lef lib verilog
+lef: cells
+	mkdir -p lef
 	cp build/lef/*.lef lef/
+
+views: lef extract characterise timing
+	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 

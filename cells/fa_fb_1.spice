@@ -1,6 +1,6 @@
 * Sized for the CI to CO path. Carry gate n 0.47 p 1.0, sum gate n 0.42 p 0.42, CO inverter n 0.82 p 0.64
 * and S inverter n 0.52 p 0.84 gave a CI to CO rise of 161.8 ps and fall of 173.8 ps at tt, 25 C, 1.80 V, with
-* a 40 ps input slew and 5 fF on S and CO (python -m irtile.characterise.sizing).
+* a 40 ps input slew and 5 fF on S and CO (python -m irtile.characterise.sizing, commit dc99772).
 .subckt fa_fb_1 A B CI S CO VPWR VGND VPB VNB
 XCARRY_N1 CON A carry_down_left VNB sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15
 XCARRY_N2 carry_down_left B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything and one case that the characteriser's time-step runs found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found and four cases that drawing the adders found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -59,5 +59,21 @@ This table lists the findings of the design review of the architecture in the re
      - Minor
      - The largest step is 5 ps, which kept delays within 0.24 ps and slews within 0.74 ps of the 1 ps tables at both corners. The adders' characterisation costs about twice the plan's estimate.
      - ``python -m irtile.characterise inv_2 --step S`` for S of 1, 5 and 10, at commit bebb7e5, gave the three sets of tables. ``tests/test_characterise.py`` holds the delay that moved most.
+   * - The pin access check kept cell met1 clear of an mcon landing turned across the track. The platform's default via L1M1_PR runs along the track, so the check refused met1 on the next track that the router's own via would clear, and no routing of an adder left room for pins A and B.
+     - Serious
+     - The check takes the landing of L1M1_PR from the sky130hs technology LEF, 0.145 um along the track and 0.115 um across it, with m1.2 around it.
+     - ``tests/test_primitives.py`` holds met1 just inside and just outside the landing along the track and on the next track.
+   * - Where a wider device follows a narrower one in a strip, a diffusion that stopped at the contact centre passed its gate by less than poly.7, and one that reached the contact's far edge came within poly.4 of the next gate. Magic reported both on fa_fb_1.
+     - Serious
+     - Each device's diffusion passes its gate by poly.7 on both sides, which keeps poly.4 to the next gate.
+     - ``tests/test_adder.py`` measures the wider diffusion against both gates. The drc check of ``signoff run signoff/irtile.toml`` passes fa_fb_1 and fa_cfa_1.
+   * - In fa_cfa_1, SN ends one strip and starts the next. Two n to p straps of that one net, 0.11 um apart on either side of the break, broke li.3 and ct.2, since the rules do not ask which net a shape belongs to.
+     - Minor
+     - One strap on the break column joins both contacts.
+     - The drc check of ``signoff run signoff/irtile.toml`` on fa_cfa_1.
+   * - fa_fb_1 needs 16 sites, one over its aim of 15.
+     - Minor
+     - None yet. A search run apart from the build found no order of three strips in 15 sites whose straps, pins and routes fit, and the 16-site layout was kept.
+     - The pending row ``plan:area:fa_fb_1`` and the expected failure in ``tests/test_adder.py``.
 
-The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the five drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. The self-dual bridge networks and the fit of a 28-transistor mirror adder in 18 sites are not yet checked here.
+The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

@@ -7,6 +7,10 @@ from irtile.tech import MODEL_MIN_WIDTH, TechError, layer, rule, snap
 
 ANYWHERE = (float("-inf"), float("inf"))
 
+# The met1 of the platform's default mcon via, L1M1_PR in the sky130hs technology LEF, which the router
+# drops on a pin: 0.06 um past the cut along the track and 0.03 um across it.
+ACCESS_LANDING = (snap(rule("ct.1") / 2 + rule("m1.5")), snap(rule("ct.1") / 2 + rule("m1.4")))
+
 
 class DrawError(Exception):
     pass
@@ -97,8 +101,7 @@ class CellLayout:
         """Each li1 pin must hold an mcon at its access point, and the cell's met1 must leave room for the landing."""
         li1 = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer("li1")]
         met1 = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer("met1")]
-        half_x = rule("ct.1") / 2 + rule("m1.4")
-        half_y = rule("ct.1") / 2 + rule("m1.5")
+        half_x, half_y = ACCESS_LANDING
         for text in cell.labels:
             if (text.layer, text.texttype) != layer("li1.label"):
                 continue
@@ -163,6 +166,41 @@ class CellLayout:
                 self.cut("licon1", x, y)
             placed[site] = (x, centres)
         return placed
+
+    def stack(self, kind, first, widths, licon_bottom):
+        """A strip whose device under each gate has its own width, with one licon on each site at a given height.
+
+        Each device's diffusion passes its gate by poly.7 on both sides, which leaves poly.4 to the next gate
+        where a wider device meets a narrower one.
+        """
+        last = first + len(widths)
+        if not 0 <= first < last < self.sites:
+            raise DrawError(f"{self.name}: a strip from site {first} to {last} does not fit {self.sites} sites")
+        reach = rule("licon.1") / 2 + rule("licon.5a")
+        overhang = rule("poly.1a") / 2 + rule("poly.7")
+        for offset, width in enumerate(widths):
+            if width < MODEL_MIN_WIDTH - 1e-9:
+                raise DrawError(f"{self.name}: a {kind} of {width:g} um is under {MODEL_MIN_WIDTH:g} um; "
+                                "areaid.standardc lets the rules accept 0.36 um, but the device models have no bin there")
+            if kind == "nfet":
+                bottom, top = row.NMOS_BOTTOM, snap(row.NMOS_BOTTOM + width)
+                self.has_nfet = True
+                fits = top <= row.NMOS_TOP + 1e-9
+            else:
+                bottom, top = snap(row.PMOS_TOP - width), row.PMOS_TOP
+                fits = bottom >= row.PMOS_BOTTOM - 1e-9
+            if not fits:
+                raise DrawError(f"{self.name}: a {kind} of {width:g} um is wider than the template's band")
+            if not (bottom + rule("licon.5c") - 1e-9 <= licon_bottom and licon_bottom + rule("licon.1") <= top - rule("licon.5c") + 1e-9):
+                raise DrawError(f"{self.name}: the licons of a {width:g} um {kind} at {licon_bottom:g} leave its diffusion")
+            column = row.gate_column(first + offset + 1)
+            left = self.contact_x(first, first, last) - reach if offset == 0 else column - overhang
+            right = self.contact_x(last, first, last) + reach if offset == len(widths) - 1 else column + overhang
+            if left < rule("difftap.3") / 2 - 1e-9 or right > self.width - rule("difftap.3") / 2 + 1e-9:
+                raise DrawError(f"{self.name}: a diffusion comes within half of difftap.3 of the cell's side")
+            self.rect("diff", left, bottom, right, top)
+        for site in range(first, last + 1):
+            self.cut("licon1", self.contact_x(site, first, last), licon_bottom + rule("licon.1") / 2)
 
     def gate(self, column, y0, y1):
         x = row.gate_column(column)

@@ -57,7 +57,7 @@ def test_cells_follow_the_library_order(tmp_path, capsys):
 
 
 def test_cells_outside_the_list_follow_by_name():
-    assert liberty.order({"fa_fb_1", "tie", "buf_4", "inv_2"}) == ["inv_2", "tie", "buf_4", "fa_fb_1"]
+    assert liberty.order({"fa_hb_1", "tie", "buf_4", "inv_2"}) == ["inv_2", "tie", "buf_4", "fa_hb_1"]
 
 
 @pytest.mark.parametrize("case, corner", [("made_up", "tt_025C_1v80"), ("made_up", "ss_100C_1v60"),

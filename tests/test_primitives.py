@@ -75,13 +75,27 @@ def test_pin_without_li1_under_its_access_point_is_refused():
         layout.finish()
 
 
-# the landing reaches 0.355 um, and m1.2 keeps other met1 0.14 um further
-@pytest.mark.parametrize("left, refused", [(0.49, True), (0.5, False)])
+# the landing of L1M1_PR reaches 0.385 um along the track, and m1.2 keeps other met1 0.14 um further
+@pytest.mark.parametrize("left, refused", [(0.52, True), (0.525, False)])
 def test_cell_met1_must_keep_clear_of_pin_access(left, refused):
     layout = CellLayout("probe", 3)
     layout.li1(0.155, 1.4, 0.325, 1.9)
     layout.pin("A", row.li1_track(0), row.met1_track(4))
     layout.rect("met1", left, 1.5, left + 0.2, 1.8)
+    if refused:
+        with pytest.raises(DrawError, match="within m1.2 of pin A"):
+            layout.finish()
+    else:
+        layout.finish()
+
+
+# across the track the landing reaches 0.115 um, so a wire on the next track (edge 0.255 um away) just clears it
+@pytest.mark.parametrize("bottom, refused", [(1.915, True), (1.92, False)])
+def test_cell_met1_on_the_next_track_may_pass_a_pin(bottom, refused):
+    layout = CellLayout("probe", 3)
+    layout.li1(0.155, 1.4, 0.325, 1.9)
+    layout.pin("A", row.li1_track(0), row.met1_track(4))
+    layout.rect("met1", 0.1, bottom, 1.0, bottom + 0.23)
     if refused:
         with pytest.raises(DrawError, match="within m1.2 of pin A"):
             layout.finish()

@@ -141,10 +141,15 @@ def assert_fails(capsys, tmp_path, lib, folder, *names):
     assert files(tmp_path / "verilog") == []
 
 
-def test_model_without_a_liberty_cell_stops_the_writer(tmp_path, capsys):
+def test_model_without_a_liberty_cell_is_named_and_gets_no_view(tmp_path, capsys):
     lib = library(tmp_path, CASES / "made_up_two_senses")
     folder = models(tmp_path, "inv_2", "tie")
-    assert_fails(capsys, tmp_path, lib, folder, lib, "no cell tie", folder / "tie.v")
+    code = verilog.main(["--lib", str(lib), "--out", str(tmp_path / "verilog"), "--models", str(folder)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert files(tmp_path / "verilog") == [Path("inv_2.v")]
+    assert f"no Verilog view for tie: {lib} has no such cell yet" in out
+
 
 
 def test_missing_liberty_stops_the_writer(tmp_path, capsys):

@@ -7,6 +7,8 @@ CELLS = {
     "tap": "CORE WELLTAP",
     "fill_1": "CORE SPACER",
     "decap_6": "CORE SPACER",
+    "fa_fb_1": "CORE",
+    "fa_cfa_1": "CORE",
 }
 
 

@@ -195,19 +195,16 @@ def with_specify(path, name, pairs, library):
 
 
 def views(library_path, models):
-    """{NAME.v: text} for every function model in the models folder."""
+    """{NAME.v: text} for every function model whose cell the Liberty file holds, and the models it lacks."""
     if not library_path.is_file():
         raise VerilogError(f"{library_path}: the Liberty file is missing")
     found = delays(Parser(library_path).library(), library_path)
-    paths = sorted(models.glob("*.v"))
+    paths = {path.stem: path for path in sorted(models.glob("*.v"))}
     if not paths:
         raise VerilogError(f"{models}: no function model NAME.v")
-    written = {}
-    for path in paths:
-        if path.stem not in found:
-            raise VerilogError(f"{library_path}: no cell {path.stem}, which has the function model {path}")
-        written[Path(path.name)] = with_specify(path, path.stem, found[path.stem], library_path)
-    return written
+    ready = sorted(set(paths) & set(found))
+    written = {Path(f"{name}.v"): with_specify(paths[name], name, found[name], library_path) for name in ready}
+    return written, sorted(set(paths) - set(found))
 
 
 def main(argv=None):
@@ -217,13 +214,15 @@ def main(argv=None):
     parser.add_argument("--models", default=MODELS, type=Path, help="folder of the function models NAME.v")
     args = parser.parse_args(argv)
     try:
-        written = views(args.lib, args.models)
+        written, waiting = views(args.lib, args.models)
         write(written, args.out)
     except (VerilogError, OSError) as error:
         print(f"irtile.views.verilog: {error}", file=sys.stderr)
         return 1
     for relative in written:
         print(f"wrote {args.out / relative}")
+    if waiting:
+        print(f"no Verilog view for {', '.join(waiting)}: {args.lib} has no such cell yet")
     return 0
 
 

@@ -13,9 +13,34 @@ Every cell sits in one row of 3.33 um on sites of 0.48 um (`irtile_site`) and is
 | tie | HI = 1, LO = 0 | 3 | drawn |
 | fill_1 | none | 1 | drawn |
 | decap_6 | VPWR to VGND capacitance | 6 | drawn |
-| fa_fb_1, fa_cfa_1, fa_fb_2, fa_hb_1, buf_4 | adders and buffer | | not drawn yet |
+| fa_fb_1 | S = A ^ B ^ CI, CO = maj(A, B, CI), full bridge, 24 transistors | 16 | drawn, not characterised |
+| fa_cfa_1 | as fa_fb_1, mirror adder, 28 transistors | 17 | drawn, not characterised |
+| fa_fb_2, fa_hb_1, buf_4 | adders and buffer | | not drawn yet |
 
 Each cell has a hand-written schematic `cells/NAME.spice`, which states the device sizes once, and a layout generator `irtile/cells/NAME.py`. Cells with logic also have a function model `cells/NAME.v` without delays. The row template is `irtile/template.py` and the design-rule table is `irtile/tech.py`.
+
+## Adders
+
+The adders are drawn by one module, `irtile/cells/adder.py`, from a table in each cell's generator. The table gives the diffusion strips with the net of every contact, the gate signal of every column, where each gate contact sits, and each route between two contacts, gate contacts or n to p straps, on a met1 track or an li1 lane. Device widths come from the schematic, and a device of the table that the schematic lacks stops the build. Every contact holds one licon at the rail end of its diffusion, which keeps li1 lanes free between the diffusions and the gate-contact row. The sizes of fa_fb_1 were chosen for the CI to CO path, as `doc/sizing.rst` records, and fa_cfa_1 takes the same widths gate for gate.
+
+| pin | site of fa_fb_1 | site of fa_cfa_1 | met1 track |
+|---|---|---|---|
+| CI | 0 | 0 | 4, the carry track |
+| A | 2 | 2 | 3 in fa_fb_1, 5 in fa_cfa_1 |
+| B | 7 | 7 | 4 in fa_fb_1, 6 in fa_cfa_1 |
+| S | 13 | 14 | 1 |
+| CO | 15 | 16 | 4, the carry track |
+
+A pin's access point leaves room for the platform's default mcon via, L1M1_PR of the sky130hs technology LEF, whose met1 runs 0.145 um along the track and 0.115 um across it, so cell met1 on the next track may pass a pin.
+
+| cell | sites | area (um2) |
+|---|---|---|
+| fa_fb_1 | 16 | 25.57 |
+| fa_cfa_1 | 17 | 27.17 |
+| sky130_fd_sc_hs__fa_1 | 18 | 28.77 |
+| sky130_fd_sc_hd__fa_1 | 16 of 0.46 um | 20.02 |
+
+The widths of fa_fb_1 and fa_cfa_1 come from their generators at the commit that added them, and the kit cells' from the platform's and the kit's LEF. fa_fb_1 misses its aim of 15 sites by one, which the open item `plan:area:fa_fb_1` records.
 
 ## Tools
 
@@ -28,6 +53,7 @@ The project needs Python 3.11 with `venv`, GNU Make, and the machine's tools Mag
 | `make` | installs the Python dependencies into `build/venv`, builds every view into `build/`, runs `signoff run` and prints `signoff/pending` |
 | `make test` | installs the Python dependencies and runs pytest |
 | `make views` | builds the LEF, Liberty and Verilog views and copies them into `lef/`, `lib/` and `verilog/`, where they are committed |
+| `make lef` | builds the cells and copies their LEF into `lef/` |
 | `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a transient, and prints the ratio |
 
 Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`.

@@ -3,7 +3,7 @@ Sizing of the bridge adder
 
 The carry-in of fa_fb_1 drives the bridge device x5 of the carry gate. When A and B differ, CI switches CO through
 x5 and two other devices in series, in the nfet network and in the pfet network alike, so this path sets the
-ripple time of a macro. The layout draws all five nfets of a bridge gate at one width and all five pfets at
+ripple time of a macro. The sweep keeps all five nfets of a bridge gate at one width and all five pfets at
 another, so widening x5 and the devices in series with it widens the whole carry gate. The sweep therefore varies
 the widths of the carry gate, the sum gate and the CO inverter, and measures the CI to CO delay of each sizing.
 

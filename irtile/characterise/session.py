@@ -303,29 +303,34 @@ def check_levels(job, values):
                                f"({key.split('_', 1)[0]}), not the {'high' if level else 'low'} rail")
 
 
+def batch(text, folder, name, jobs=()):
+    """Run one deck in one single-threaded ngspice and give its log, after every fault that it shows has failed it."""
+    if shutil.which("ngspice") is None:
+        raise SessionError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log, rest = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.out"
+    deck.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # ngspice writes errors unbuffered and echoes buffered, so only its own log keeps them in order
+    log.unlink(missing_ok=True)
+    with open(rest, "w") as out:
+        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    output = log.read_text(errors="replace") if log.is_file() else ""
+    check_log(output, log, jobs)
+    check_log(rest.read_text(errors="replace"), rest)
+    if done.returncode:
+        raise SessionError(f"{log}: ngspice exited with {done.returncode}")
+    return output, log
+
+
 def run(jobs, folder, model_file=None):
     """Run the jobs in one ngspice process and return one dict of measured values for each."""
     jobs = list(jobs)
     if not jobs:
         raise SessionError("a session needs at least one run")
-    if shutil.which("ngspice") is None:
-        raise SessionError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck, log = folder / "session.sp", folder / "session.log"
-    deck.write_text(Deck(jobs, model_file or models()).text())
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    # ngspice writes errors unbuffered and echoes buffered, so only its own log keeps them in order
-    rest = folder / "session.out"
-    log.unlink(missing_ok=True)
-    with open(rest, "w") as out:
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    check_log(text, log, jobs)
-    check_log(rest.read_text(errors="replace"), rest)
-    if done.returncode:
-        raise SessionError(f"{log}: ngspice exited with {done.returncode}")
+    text, log = batch(Deck(jobs, model_file or models()).text(), folder, "session", jobs)
     results = parse(text, jobs, log)
     for job, values in zip(jobs, results):
         check_levels(job, values)

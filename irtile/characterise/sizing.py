@@ -1,9 +1,6 @@
 import argparse
 import dataclasses
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -244,22 +241,7 @@ def run(sizings, folder, cells=schematic.CELLS, model_file=None):
     if not sizings:
         raise SizingError("the sweep needs at least one sizing")
     cell = schematic.read(CELL, cells)
-    if shutil.which("ngspice") is None:
-        raise SessionError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path, log, rest = folder / "sizing.sp", folder / "sizing.log", folder / "sizing.out"
-    path.write_text(deck(cell, sizings, model_file or session.models()))
-    log.unlink(missing_ok=True)
-    with open(rest, "w") as out:
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    session.check_log(text, log)
-    session.check_log(rest.read_text(errors="replace"), rest)
-    if done.returncode:
-        raise SessionError(f"{log}: ngspice exited with {done.returncode}")
+    text, log = session.batch(deck(cell, sizings, model_file or session.models()), folder, "sizing")
     results = []
     for number, (sizing, values) in enumerate(zip(sizings, parse(text, len(sizings), log)), 1):
         check_levels(values, number)

@@ -40,7 +40,7 @@ A pin's access point leaves room for the platform's default mcon via, L1M1_PR of
 | sky130_fd_sc_hs__fa_1 | 18 | 28.77 |
 | sky130_fd_sc_hd__fa_1 | 16 of 0.46 um | 20.02 |
 
-The widths of fa_fb_1 and fa_cfa_1 come from their generators at the commit that added them, and the kit cells' from the platform's and the kit's LEF. fa_fb_1 misses its aim of 15 sites by one, which the open item `plan:area:fa_fb_1` records.
+The areas of fa_fb_1 and fa_cfa_1 are the figures `fa_fb_1.area_um2` and `fa_cfa_1.area_um2` that `signoff run signoff/irtile.toml` printed at commit 9714aa5, and the kit cells' are the sizes in the sky130hs platform's LEF and the kit's sky130_fd_sc_hd LEF. fa_fb_1 misses its aim of 15 sites by one, which the open item `plan:area:fa_fb_1` records.
 
 ## Tools
 

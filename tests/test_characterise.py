@@ -190,6 +190,13 @@ def test_garbled_result_line_fails(line):
         results([state(schematic_netlist(), TT, 0)], line)
 
 
+@pytest.mark.parametrize("lines", [("irtile 0 level_Y 1.8 supply_current nan",),
+                                   ("irtile 0 level_Y 1.8 supply_current 1", "irtile 0 level_Y 1.8 supply_current 1")])
+def test_result_that_is_not_finite_or_comes_twice_fails(lines):
+    with pytest.raises(SessionError, match=f"session.log:{len(lines)}: cannot read"):
+        results([state(schematic_netlist(), TT, 0)], *lines)
+
+
 def test_missing_value_names_cell_corner_and_vector():
     with pytest.raises(SessionError, match="inv_2 at ss_100C_1v60, state A=1: no supply_current"):
         results([state(schematic_netlist(), SS, 1)], "irtile 0 level_Y 0")

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import shutil
@@ -267,20 +268,27 @@ def check_log(text, log, jobs=()):
             raise SessionError(f"{log}:{row}: {during}: ngspice reported {line.strip()!r}")
 
 
-def parse(text, jobs, log):
+def results(text, count, log, tag=RESULT, error=SessionError):
+    """{index: {key: value}} from the result lines, refusing one that is garbled, repeated or not finite."""
     found = {}
     for row, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if words[:1] != [RESULT]:
+        if words[:1] != [tag]:
             continue
         try:
-            index = int(words[1])
-            pairs = words[2:]
-            if len(pairs) % 2 or not 0 <= index < len(jobs):
+            index, pairs = int(words[1]), words[2:]
+            if len(pairs) % 2 or not 0 <= index < count or index in found:
                 raise ValueError
             found[index] = {key: float(value) for key, value in zip(pairs[::2], pairs[1::2])}
+            if not all(map(math.isfinite, found[index].values())):
+                raise ValueError
         except (ValueError, IndexError):
-            raise SessionError(f"{log}:{row}: cannot read the result line {line.strip()!r}") from None
+            raise error(f"{log}:{row}: cannot read the result line {line.strip()!r}") from None
+    return found
+
+
+def parse(text, jobs, log):
+    found = results(text, len(jobs), log)
     for index, job in enumerate(jobs):
         values = found.get(index)
         missing = [key for key in expected_keys(job) if values is None or key not in values]

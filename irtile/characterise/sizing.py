@@ -1,6 +1,5 @@
 import argparse
 import dataclasses
-import math
 import sys
 from pathlib import Path
 
@@ -195,20 +194,7 @@ def deck(cell, sizings, model_file):
 
 def parse(text, count, log):
     """The measured values of each sizing, from the result lines of the log."""
-    found = {}
-    for row, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if words[:1] != [RESULT]:
-            continue
-        try:
-            index, pairs = int(words[1]), words[2:]
-            if len(pairs) % 2 or not 0 <= index < count or index in found:
-                raise ValueError
-            found[index] = {key: float(value) for key, value in zip(pairs[::2], pairs[1::2])}
-            if not all(map(math.isfinite, found[index].values())):
-                raise ValueError
-        except (ValueError, IndexError):
-            raise SizingError(f"{log}:{row}: cannot read the result line {line.strip()!r}") from None
+    found = session.results(text, count, log, RESULT, SizingError)
     for index in range(count):
         missing = [key for key in keys() if key not in found.get(index, {})]
         if missing:

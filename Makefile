@@ -12,9 +12,9 @@ endef
 
 DRAWN = $$($(PY) -c "from irtile.cells import CELLS; print(*CELLS)")
 
-.PHONY: all deps cells lef extract characterise timing views signoff pending test bench-char clean
+.PHONY: all deps cells lef extract characterise timing regression views study signoff pending test bench-char clean
 
-all: deps cells extract characterise timing signoff pending
+all: deps cells extract characterise timing regression signoff pending
 
 # The package itself is never installed into the venv: commands run from the project's root, so the
 # copies that the faults check makes import their own patched sources.
@@ -39,6 +39,9 @@ timing:
 	$(call timed,timing views,$(PY) -m irtile.views.liberty --results build/char/results --out build/lib \
 		&& $(PY) -m irtile.views.verilog --lib build/lib/irtile__tt_025C_1v80.lib --out build/verilog)
 
+regression:
+	$(call timed,adder regression,$(PY) -m irtile.characterise.regression)
+
 lef: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
@@ -47,6 +50,13 @@ views: lef extract characterise timing
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# Reports name the commit that they were made at, so this runs on a committed tree.
+study: deps extract
+	$(SIGNOFF) extract $(CONFIGS) sky130_fd_sc_hd__fa_1 --to build/kit --out build/signoff/kit
+	$(PY) -m irtile.characterise.regression --report reports/transitions.md
+	$(PY) -m irtile.study.carry
+	$(PY) -m irtile.study.paper
 
 signoff:
 	$(call timed,signoff run,for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found and four cases that drawing the adders found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found and one case that the carry table found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ This table lists the findings of the design review of the architecture in the re
    * - Switching a session from tt to ss by altering the ``sw_`` parameters drops those that carry a Monte Carlo term with only a note in the log, so ss delays come out fast. A temperature set before ``reset`` is also lost.
      - Serious
      - Load the ``ss`` section once and select the corner with ``alterparam corner_factor`` and ``reset``, then set temperature and supply. One transition is repeated in a fresh ss session and must agree within 1 %.
-     - ``tests/test_characterise.py`` runs one inv_2 transition at ss after tt in one session and again in a fresh session that loads the ss section at 100 C and 1.60 V, and holds the two delays within 1 %.
+     - ``tests/test_characterise.py`` runs one inv_2 transition at ss after tt in one session and again in a fresh session that loads the ss section at 100 C and 1.60 V, and holds the two delays within 1 %. ``make`` runs ``python -m irtile.characterise.regression``, which repeats fa_fb_1's CI rise with A = 1 and B = 0 in a fresh ss session after the regression's own switch from tt, and fails when a delay to S or CO differs by more than 1 %.
    * - When a column has one net on top and another below, the router puts the second net on the next track, and the via landings of the two nets break m1.2 and m2.2.
      - Serious
      - A subnet keeps one empty track below every predecessor with which it shares a column. A test channel with such a column must pass both decks.
@@ -54,7 +54,7 @@ This table lists the findings of the design review of the architecture in the re
    * - The kit's ``sky130_fd_sc_hd__fa_1`` was to be timed on its SPICE netlist, without wiring capacitance, against extracted irtile adders, which favours the kit cell. No energy comparison with it was planned.
      - Serious
      - Extract the kit adder's layout with ``signoff extract`` and the same settings as irtile's cells, simulate that netlist, and give its area and energy beside ours.
-     - The carry delay figure is not made yet. The pending row ``plan:study:kit_adder_extracted`` holds it.
+     - ``python -m irtile.study.carry``, which ``make study`` runs, simulates the kit adder on its SPICE netlist and on the netlist that ``signoff extract`` gives for its layout, and ``reports/carry.md`` gives its area and the energy of a CI cycle beside ours. ``tests/test_carry.py`` holds one edge and the cycle energy of fa_fb_1 against hand estimates.
    * - A largest step of 10 ps, which the plan's timings assumed, moved inv_2's output slews by up to 2.9 ps from a 1 ps run, past the 2 ps that the arcs check allows on a small slew.
      - Minor
      - The largest step is 5 ps, which kept delays within 0.24 ps and slews within 0.74 ps of the 1 ps tables at both corners. The adders' characterisation costs about twice the plan's estimate.
@@ -75,5 +75,9 @@ This table lists the findings of the design review of the architecture in the re
      - Minor
      - None yet. A search run apart from the build found no order of three strips in 15 sites whose straps, pins and routes fit, and the 16-site layout was kept.
      - The pending row ``plan:area:fa_fb_1`` and the expected failure in ``tests/test_adder.py``.
+   * - fa_fb_1 was sized on its schematic, which has no diffusion or wiring capacitance. On its extracted netlist at tt its CI to CO delay is 237.8 ps rising and 270.5 ps falling, against 161.8 ps and 173.8 ps on the schematic, and fa_cfa_1 with the same widths takes 168.2 ps and 154.7 ps. The bridge's CI passes three devices in series where the mirror's passes two.
+     - Serious
+     - None yet. A sweep on extracted netlists needs a layout of each sizing, and drawing the adder tables at other widths has not been tried.
+     - The stretch rows ``carry_rise_bridge_over_mirror`` and ``carry_fall_bridge_over_mirror`` of ``signoff run signoff/irtile.toml`` print the ratio at each corner, and ``reports/carry.md`` gives both netlists of each adder.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

@@ -22,6 +22,8 @@ PAST = [
     ("fill_1_wells", "fill_1.cap_ff", 0.55, "max"),
     ("decap_6_leaky", "decap_6.leakage_pa", 1.1, "max"),
     ("decap_6_small", "decap_6.cap_ff", 8.9, "min"),
+    ("carry_bridge_slow", "carry.bridge_over_mirror_rise", 1.0196, "max"),
+    ("carry_bridge_slow", "carry.bridge_over_mirror_fall", 1.0196, "max"),
 ]
 
 
@@ -61,6 +63,22 @@ def test_every_bound_of_the_benches_has_a_case_past_it():
     bounds = {(figure, bound) for figure, row in rows().items() if figure.split(".")[0] in benches
               for bound in ("min", "max") if bound in row}
     assert bounds == {(figure, bound) for _, figure, _, bound in PAST}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_bridge_a_little_faster_reads_under_the_carry_limit(tmp_path, edge):
+    code, text = simulate(tmp_path, "carry", CASES / "carry_bridge_fast.spice")
+    assert code == 0, text
+    value = figures(text)[f"bridge_over_mirror_{edge}"]
+    assert value == pytest.approx(0.9806, rel=1e-3)
+    assert value < rows()[f"carry.bridge_over_mirror_{edge}"]["max"]
+
+
+def test_carry_bench_without_the_adders_prints_no_figure(tmp_path):
+    code, text = simulate(tmp_path, "carry")
+    assert code != 0
+    assert "unknown subckt" in text
+    assert figures(text) == {}
 
 
 def test_leakage_follows_vdd(tmp_path):

@@ -13,9 +13,7 @@ from irtile.characterise.session import SessionError
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=library.GENERATOR)
-    # The adders' tables come with their transition regression, so the default leaves them out until then.
-    drawn = [name for name in CELLS if name not in library.ADDERS]
-    parser.add_argument("cells", nargs="*", default=drawn, help="cells to characterise (default: all drawn but the adders)")
+    parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells to characterise (default: all drawn)")
     parser.add_argument("--extracted", default="build/extracted", type=Path)
     parser.add_argument("--models", default=schematic.CELLS, type=Path, help="folder of the function models")
     parser.add_argument("--out", default="build/char", type=Path)

@@ -51,6 +51,11 @@ class Netlist:
     cell: str
     path: Path
     ports: tuple
+    # (port, pin) pairs for a netlist whose ports are named apart from its function model's pins
+    aliases: tuple = ()
+
+    def pin(self, port):
+        return dict(self.aliases).get(port, port)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -98,17 +103,24 @@ def ramp(slew_ns):
     return slew_ns * 1e-9 / (HIGH_THRESHOLD - LOW_THRESHOLD)
 
 
-def read_netlist(cell, folder):
-    path = Path(folder) / f"{cell}.spice"
+def read_netlist(cell, folder, aliases=(), path=None):
+    """The ports of the first .subckt of folder/CELL.spice, or of the one named CELL in a given library file."""
+    named = path is not None
+    path = Path(path) if named else Path(folder) / f"{cell}.spice"
     if not path.is_file():
+        if named:
+            raise SessionError(f"{path}: the netlist of {cell} is missing")
         raise SessionError(f"{path}: the extracted netlist of {cell} is missing; run signoff extract first")
     for line in path.read_text().splitlines():
         words = line.split()
-        if words[:1] and words[0].lower() == ".subckt":
-            if len(words) < 2 or words[1] != cell:
-                raise SessionError(f"{path}: the first .subckt is {words[1:2]}, not {cell}")
-            return Netlist(cell, path.resolve(), tuple(words[2:]))
-    raise SessionError(f"{path}: no .subckt line")
+        if not words or words[0].lower() != ".subckt":
+            continue
+        if named and words[1:2] != [cell]:
+            continue
+        if len(words) < 2 or words[1] != cell:
+            raise SessionError(f"{path}: the first .subckt is {words[1:2]}, not {cell}")
+        return Netlist(cell, path.resolve(), tuple(words[2:]), tuple(aliases))
+    raise SessionError(f"{path}: no .subckt line" + (f" for {cell}" if named else ""))
 
 
 def models():
@@ -126,17 +138,30 @@ def number(value):
 
 
 class Deck:
-    """The netlist and control block of one session: every cell once, one run after another."""
+    """The netlist and control block of one session: every cell once, one run after another.
 
-    def __init__(self, jobs, model_file):
+    A fresh deck loads the section of its one corner and never alters corner_factor, as a session
+    started for that corner alone would.
+    """
+
+    def __init__(self, jobs, model_file, fresh=False):
         self.jobs = list(jobs)
         self.model_file = model_file
+        self.fresh = fresh
         self.instances = {}
         for job in self.jobs:
-            self.instances.setdefault(job.netlist.cell, (len(self.instances), job.netlist))
+            index, netlist = self.instances.setdefault(job.netlist.cell, (len(self.instances), job.netlist))
+            if netlist != job.netlist:
+                raise SessionError(f"{job.netlist.path} and {netlist.path} both define {netlist.cell}, "
+                                   f"so they need sessions of their own")
+        corners = {job.corner for job in self.jobs}
+        if fresh and len(corners) != 1:
+            raise SessionError(f"a fresh session runs one corner, not {len(corners)}")
+        self.section = next(iter(corners)).process if fresh else "ss"
 
     def node(self, cell, port):
-        index = self.instances[cell][0]
+        index, netlist = self.instances[cell]
+        port = netlist.pin(port)
         kind = SUPPLY_PORTS.get(port)
         if kind == "ground":
             return "0"
@@ -154,7 +179,7 @@ class Deck:
         return f"vdd{self.instances[cell][0]}"
 
     def text(self):
-        lines = ["* irtile characterisation session", f'.lib "{self.model_file}" ss']
+        lines = ["* irtile characterisation session", f'.lib "{self.model_file}" {self.section}']
         for index, netlist in self.instances.values():
             lines.append(f'.include "{netlist.path}"')
         for index, netlist in self.instances.values():
@@ -162,7 +187,8 @@ class Deck:
             job = next(one for one in self.jobs if one.netlist.cell == cell)
             inputs = [name for name, _ in job.levels]
             outputs = [name for name, _ in (job.expected_before if isinstance(job, Transient) else job.expected)]
-            unknown = [port for port in netlist.ports if port not in SUPPLY_PORTS and port not in inputs + outputs]
+            unknown = [port for port in map(netlist.pin, netlist.ports)
+                       if port not in SUPPLY_PORTS and port not in inputs + outputs]
             if unknown:
                 raise SessionError(f"{netlist.path}: port {unknown[0]} of {cell} is neither a supply nor a pin of "
                                    f"its function model")
@@ -188,8 +214,8 @@ class Deck:
             raise SessionError(f"corner {corner.name}: process {corner.process} is not one of "
                                f"{', '.join(CORNER_FACTORS)}")
         # reset discards the temperature and every alter, so both follow it
-        lines = [f"alterparam corner_factor = {CORNER_FACTORS[corner.process]}", "reset",
-                 f"option temp = {number(corner.temp)}"]
+        lines = [] if self.fresh else [f"alterparam corner_factor = {CORNER_FACTORS[corner.process]}"]
+        lines += ["reset", f"option temp = {number(corner.temp)}"]
         for cell in self.instances:
             lines.append(f"alter {self.supply(cell)} dc = {number(corner.vdd)}")
         return lines
@@ -333,12 +359,12 @@ def batch(text, folder, name, jobs=()):
     return output, log
 
 
-def run(jobs, folder, model_file=None):
+def run(jobs, folder, model_file=None, fresh=False):
     """Run the jobs in one ngspice process and return one dict of measured values for each."""
     jobs = list(jobs)
     if not jobs:
         raise SessionError("a session needs at least one run")
-    text, log = batch(Deck(jobs, model_file or models()).text(), folder, "session", jobs)
+    text, log = batch(Deck(jobs, model_file or models(), fresh).text(), folder, "session", jobs)
     results = parse(text, jobs, log)
     for job, values in zip(jobs, results):
         check_levels(job, values)

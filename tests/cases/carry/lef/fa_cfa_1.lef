@@ -1,0 +1,9 @@
+# made-up size of fa_cfa_1
+VERSION 5.7 ;
+MACRO fa_cfa_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.160 BY 3.330 ;
+END fa_cfa_1
+
+END LIBRARY

@@ -54,6 +54,8 @@ The project needs Python 3.11 with `venv`, GNU Make, and the machine's tools Mag
 | `make test` | installs the Python dependencies and runs pytest |
 | `make views` | builds the LEF, Liberty and Verilog views and copies them into `lef/`, `lib/` and `verilog/`, where they are committed |
 | `make lef` | builds the cells and copies their LEF into `lef/` |
+| `make regression` | runs the adders' transition regression and its fresh-session check, and writes `build/reports/transitions.md` |
+| `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md` and `reports/paper.md` |
 | `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a transient, and prints the ratio |
 
 Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`.
@@ -86,8 +88,26 @@ The characteriser measures each cell on the netlist that `signoff extract` write
 | slew thresholds | 20 % and 80 % |
 | largest time step | 5 ps |
 
-An arc's delay at each point is that of the slowest side state of its sense, and its slew the largest. Its internal energy is the mean over side states of the energy drawn from the supply, less leakage and, for a rising output, the load's C V squared. An edge that moves two outputs gives each of them half of that energy. Pin capacitance is the charge from the input's source over the swing, at the middle slew and the smallest load, the largest over side states. Leakage is taken from an operating point at every input state. The Verilog view's delays are the tt tables' middle points.
+An arc's delay at each point is that of the slowest side state of its sense, and its slew the largest. The sum output S of each adder has a positive-unate and a negative-unate arc from each input, since an input moves S the same way or the other way according to the other two. Its internal energy is the mean over side states of the energy drawn from the supply, less leakage and, for a rising output, the load's C V squared. An edge that moves two outputs gives each of them half of that energy. Pin capacitance is the charge from the input's source over the swing, at the middle slew and the smallest load, the largest over side states. Leakage is taken from an operating point at every input state. The Verilog view's delays are the tt tables' middle points.
 
 tap, fill_1 and decap_6 have no logic. Each has a bench in `benches/` whose spec rows in `signoff/irtile.limits.toml` bound its leakage and its capacitance between the rails, in place of the logic and arcs checks.
+
+## Adder regression
+
+`python -m irtile.characterise.regression`, which `make` runs after the timing views, takes every drawn adder through its 8 input states and its 24 single-input transitions in one ngspice session. The session loads the models once, runs all adders at tt, selects ss with `alterparam corner_factor` and `reset`, and runs them again. Each transition has a 40 ps input slew and 5 fF on S and on CO, and its outputs must settle at the rails that the function model gives. A second session loads the ss models on their own and repeats fa_fb_1's CI rise with A = 1 and B = 0. The delays of that transition to S and to CO must agree within 1 % between the two sessions, or the command fails. The report gives the delay of every transition at each corner.
+
+## Study
+
+`make study` writes three reports, each naming the command and the commit that made it. Run it on a committed tree.
+
+| report | holds |
+|---|---|
+| `reports/transitions.md` | the adder regression above |
+| `reports/carry.md` | CI to CO delay and the energy of a CI cycle of fa_fb_1, fa_cfa_1 and the kit's sky130_fd_sc_hd__fa_1 at tt and ss, with a 40 ps input slew and 5 fF on each output, and the three areas |
+| `reports/paper.md` | the legible figures of Table 1 and the delay ranking of "High Performance Bridge Style Full Adder Structure", beside the same figures of our adders |
+
+The carry table runs our adders on their extracted netlists and on their schematics, and the kit cell on its SPICE netlist and on the netlist that `signoff extract` gives for its layout. The kit cell is drawn with nfet_01v8 and pfet_01v8_hvt devices, and our adders with nfet_01v8_lvt and pfet_01v8. The paper's figures are printed for comparison only and are never a pass mark.
+
+Two stretch rows of `signoff/irtile.limits.toml`, read from `benches/carry.sp`, print fa_fb_1's CI to CO delay over fa_cfa_1's for each edge at each corner and gate nothing.
 
 The design review and the test or run that covers each of its findings are in `doc/design_review.rst`.

@@ -14,7 +14,9 @@ def commit(root=ROOT):
     """The commit that a report is made from, and whether the working tree differed from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True, check=True)
+        # the reports themselves are left out, so that one report of make study does not mark the next
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)reports"], cwd=root,
+                                capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"{root}: cannot read the commit with git ({error})") from None
     name = head.stdout.strip()

@@ -101,3 +101,25 @@ Scope
 
 The sweep ran on the schematic netlist at tt only. The extracted netlists, the ss corner, the CI to S path and
 the delay of fa_cfa_1 were not measured here.
+
+After extraction
+----------------
+
+The carry table of ``make study`` at commit 1625fc8 (``python -m irtile.study.carry``, the same slew, load and side
+states, and a largest time step of 5 ps) runs the chosen sizing on the extracted netlists and on the schematics.
+Delays are the slower side state of each edge, in ps.
+
+========  =========  ================  ================  ================  ================
+cell      netlist    rise, tt          fall, tt          rise, ss          fall, ss
+========  =========  ================  ================  ================  ================
+fa_fb_1   schematic  161.8             173.8             262.1             243.4
+fa_fb_1   extracted  237.8             270.5             396.3             386.2
+fa_cfa_1  schematic  120.0             99.6              182.5             137.0
+fa_cfa_1  extracted  168.2             154.7             265.1             219.2
+========  =========  ================  ================  ================  ================
+
+Extraction adds diffusion and wiring capacitance and lengthens fa_fb_1's CI to CO delay by 47 % rising and
+56 % falling at tt. With the same widths gate for gate, fa_cfa_1 is faster than fa_fb_1 on both netlists and at
+both corners, since its CI passes two devices in series where the bridge's passes three. The sweep above did not
+see this, because it ran on the schematic and left the mirror adder out. A sweep on the extracted netlists needs
+a layout of each sizing and has not been run.

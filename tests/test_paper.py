@@ -186,26 +186,26 @@ def test_capacitance_of_a_missing_liberty_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("      capacitance : 0.0039;", "      capacitance : ;", ":24: capacitance has no value"),
-    ("      capacitance : 0.0039;", "      capacitance : 0.0039", ":25: read '}' where ';' belongs"),
-    ("      capacitance : 0.0039;", "      capacitance : 0.0O39;", ":24: '0.0O39' is not a number"),
-    ("      capacitance : 0.0039;", "      capacitance : 0;", ":24: '0' is not a positive number"),
+    ("      capacitance : 0.0039;", "      capacitance : ;", ":25: expected a value, read ';'"),
+    ("      capacitance : 0.0039;", "      capacitance : 0.0039", ":26: expected ';', read '}'"),
+    ("      capacitance : 0.0039;", "      capacitance : 0.0O39;", ":22: '0.0O39' is not a number"),
+    ("      capacitance : 0.0039;", "      capacitance : 0;", ":22: '0' is not a positive number"),
     ("      capacitance : 0.0039;", "", ":22: pin B of cell fa_fb_1 has no capacitance"),
     ("      capacitance : 0.0039;", "      capacitance : 0.0039;\n      capacitance : 0.0038;",
-     ":25: a second capacitance in pin B of cell fa_fb_1"),
+     ":25: a second capacitance in pin B"),
     ('pin ("CI")', 'pin ("C")', "cell fa_fb_1 has no pin CI"),
     ('cell ("fa_fb_1")', 'cell ("fa_fb_2")', "no cell fa_fb_1"),
-    ('cell ("fa_cfa_1")', 'cell ("fa_fb_1")', ":48: a second cell fa_fb_1"),
+    ('cell ("fa_cfa_1")', 'cell ("fa_fb_1")', ":48: a second cell fa_fb_1 in the library"),
     ("capacitive_load_unit (1, pf);", "", "the library has 0 capacitive_load_unit attributes"),
-    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, nf);", ":5: cannot read capacitive_load_unit"),
-    ('    area : 27.1728;', '    area : "27.1728;', ':49: cannot read \'"\', which is not closed'),
-    ('          values ( \\\n', '          values ( \\ x\n', ":37: cannot read '\\\\'"),
-    ("/* made-up", "/ * made-up", ":1: read '*' where ':' or '(' belongs"),
-    ("liberty */", "liberty", ":1: cannot read '/*'"),
-    ("    }\n  }\n}\n", "    }\n  }\n", "the file ends inside a statement"),
-    ("    }\n  }\n}\n", "    }\n  }\n}\n}\n", ":64: read '}' where a name or value belongs"),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, nf);", "cannot read capacitive_load_unit ['1', 'nf']"),
+    ('    area : 27.1728;', '    area : "27.1728;', ':49: cannot read \'"27.1728;\''),
+    ('          values ( \\\n', '          values ( \\ x\n', ":37: cannot read '\\\\ x'"),
+    ("/* made-up", "/ * made-up", ":1: cannot read '/ * made-up"),
+    ("liberty */", "liberty", ":1: cannot read '/* made-up"),
+    ("    }\n  }\n}\n", "    }\n  }\n", "the file ends inside a group"),
+    ("    }\n  }\n}\n", "    }\n  }\n}\n}\n", ":64: read '}' after the library group"),
     ('library ("irtile__tt_025C_1v80") {', 'library ("irtile__tt_025C_1v80") {}\nlibrary ("x") {',
-     "does not hold exactly one library group"),
+     ":3: read 'library' after the library group"),
 ])
 def test_garbled_liberty_fails(tmp_path, old, new, words):
     path = variant(tmp_path, LIB, old, new)
@@ -371,7 +371,7 @@ def test_command_fails_on_a_missing_input_and_writes_nothing(tmp_path, capsys, c
 def test_command_fails_on_a_liberty_without_the_adders(tmp_path, capsys):
     path = variant(tmp_path, LIB, 'cell ("fa_cfa_1")', 'cell ("inv_2")')
     assert paper.main(arguments(tmp_path, lib=path)) == 1
-    assert f"{path}: no cell fa_cfa_1" in capsys.readouterr().err
+    assert f"{path}: the library has no cell fa_cfa_1" in capsys.readouterr().err
 
 
 def test_command_fails_once_fa_hb_1_has_a_schematic(tmp_path, capsys):

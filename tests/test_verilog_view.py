@@ -177,8 +177,9 @@ def first_values_row(text):
     (lambda text: text[:first_values_row(text) - 1], ["the file ends inside a group"]),
     (lambda text: text[:first_values_row(text) + 30], ["cannot read '\"0.01605, "]),
     (lambda text: text.replace('"delay_7x7") {', '"delay_7x7") [', 1), ["cannot read '['"]),
+    (lambda text: re.sub(r'(\n\s+related_pin : "A";)', r"\1\1", text, count=1), ["a second related_pin in timing"]),
 ], ids=["short row", "word in values", "long row", "no index_2", "no values", "no cell_fall", "cut short",
-        "cut in a row", "bracket"])
+        "cut in a row", "bracket", "repeated attribute"])
 def test_unreadable_table_stops_the_writer(tmp_path, capsys, change, names):
     lib = library(tmp_path, CASES / "made_up")
     start = lib.read_text().index('cell ("inv_2")')

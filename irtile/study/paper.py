@@ -7,6 +7,7 @@ from pathlib import Path
 
 from irtile.study import count
 from irtile.study.report import ReportError, area, commit, positive, text_of
+from irtile.views import verilog
 
 GENERATOR = "python -m irtile.study.paper"
 CARRY_GENERATOR = "python -m irtile.study.carry"
@@ -110,135 +111,44 @@ def transistors(path, cell):
     return found
 
 
-@dataclasses.dataclass
-class Group:
-    name: str
-    arguments: list
-    line: int
-    simple: dict = dataclasses.field(default_factory=dict)
-    complex: dict = dataclasses.field(default_factory=dict)
-    groups: list = dataclasses.field(default_factory=list)
-
-    def named(self, name, argument):
-        return [group for group in self.groups if group.name == name and group.arguments[:1] == [argument]]
-
-
-LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|/\*|"[^"\n]*"|"|\\[ \t]*\r?\n|\\|[(){}:;,]|[^\s(){}:;,"\\]+', re.S)
-PUNCTUATION = set("(){}:;,")
-
-
-def _tokens(path, text):
-    """(token, line) without comments and line continuations."""
-    tokens, line, last = [], 1, 0
-    for match in LIBERTY_TOKEN.finditer(text):
-        line += text.count("\n", last, match.start())
-        last = match.start()
-        token = match[0]
-        if token in ("/*", '"', "\\"):
-            raise ReportError(f"{path}:{line}: cannot read {token!r}, which is not closed or does not end its line")
-        if not token.startswith("/*") and not token.startswith("\\"):
-            tokens.append((token, line))
-    return tokens
-
-
-def liberty(path):
-    """The library group of a Liberty file, with every group, simple and complex attribute kept."""
-    tokens = _tokens(path, text_of(path))
-    position = 0
-
-    def take(*expected):
-        nonlocal position
-        if position >= len(tokens):
-            raise ReportError(f"{path}: the file ends inside a statement")
-        token, line = tokens[position]
-        if expected and token not in expected:
-            raise ReportError(f"{path}:{line}: read {token!r} where {' or '.join(map(repr, expected))} belongs")
-        position += 1
-        return token, line
-
-    def word():
-        token, line = take()
-        if token in PUNCTUATION:
-            raise ReportError(f"{path}:{line}: read {token!r} where a name or value belongs")
-        return token.strip('"'), line
-
-    def statement(parent):
-        name, line = word()
-        token, _ = take(":", "(")
-        if token == ":":
-            values = []
-            while position < len(tokens) and tokens[position][0] not in PUNCTUATION:
-                values.append(word()[0])
-            take(";")
-            if not values:
-                raise ReportError(f"{path}:{line}: {name} has no value")
-            parent.simple.setdefault(name, []).append((" ".join(values), line))
-            return
-        arguments = []
-        while tokens[position:position + 1] and tokens[position][0] != ")":
-            arguments.append(word()[0])
-            if tokens[position:position + 1] and tokens[position][0] == ",":
-                take(",")
-        take(")")
-        token, _ = take(";", "{")
-        if token == ";":
-            parent.complex.setdefault(name, []).append((arguments, line))
-            return
-        group = Group(name, arguments, line)
-        while position < len(tokens) and tokens[position][0] != "}":
-            statement(group)
-        take("}")
-        parent.groups.append(group)
-
-    top = Group("file", [], 1)
-    while position < len(tokens):
-        statement(top)
-    if [group.name for group in top.groups] != ["library"] or top.simple or top.complex:
-        raise ReportError(f"{path}: the file does not hold exactly one library group")
-    return top.groups[0]
-
-
-def _one(path, group, name, what):
-    found = group.simple.get(name, [])
-    if not found:
-        raise ReportError(f"{path}:{group.line}: {what} has no {name}")
-    if len(found) > 1:
-        raise ReportError(f"{path}:{found[1][1]}: a second {name} in {what}")
-    return found[0]
-
-
 def femtofarads(path, library):
     """The capacitance unit of the library, in fF."""
     units = library.complex.get("capacitive_load_unit", [])
     if len(units) != 1:
         raise ReportError(f"{path}: the library has {len(units)} capacitive_load_unit attributes, not one")
-    (arguments, line), = units
+    arguments, = units
     scales = {"pf": 1000.0, "ff": 1.0}
     if len(arguments) != 2 or arguments[1].lower() not in scales:
-        raise ReportError(f"{path}:{line}: cannot read capacitive_load_unit {arguments}")
-    return positive(arguments[0], f"{path}:{line}") * scales[arguments[1].lower()]
+        raise ReportError(f"{path}: cannot read capacitive_load_unit {arguments}")
+    return positive(arguments[0], f"{path}: capacitive_load_unit") * scales[arguments[1].lower()]
+
+
+def only(path, group, name, argument, what):
+    found = [child for child in group.children(name) if child.arguments[:1] == [argument]]
+    if not found:
+        raise ReportError(f"{path}: {what} has no {name} {argument}")
+    if len(found) > 1:
+        raise ReportError(f"{path}:{found[1].line}: a second {name} {argument} in {what}")
+    return found[0]
 
 
 def capacitances(path, cells, pins=PINS):
     """{cell: {pin: capacitance in fF}} from the pin capacitance attributes of a Liberty file."""
-    library = liberty(path)
+    text_of(path)
+    try:
+        library = verilog.Parser(Path(path)).library()
+    except verilog.VerilogError as error:
+        raise ReportError(str(error)) from None
     unit = femtofarads(path, library)
     found = {}
     for cell in cells:
-        groups = library.named("cell", cell)
-        if not groups:
-            raise ReportError(f"{path}: no cell {cell}")
-        if len(groups) > 1:
-            raise ReportError(f"{path}:{groups[1].line}: a second cell {cell}")
+        group = only(path, library, "cell", cell, "the library")
         found[cell] = {}
         for pin in pins:
-            pin_groups = groups[0].named("pin", pin)
-            if not pin_groups:
-                raise ReportError(f"{path}: cell {cell} has no pin {pin}")
-            if len(pin_groups) > 1:
-                raise ReportError(f"{path}:{pin_groups[1].line}: a second pin {pin} in cell {cell}")
-            value, line = _one(path, pin_groups[0], "capacitance", f"pin {pin} of cell {cell}")
-            found[cell][pin] = positive(value, f"{path}:{line}") * unit
+            pin_group = only(path, group, "pin", pin, f"cell {cell}")
+            if "capacitance" not in pin_group.attributes:
+                raise ReportError(f"{path}:{pin_group.line}: pin {pin} of cell {cell} has no capacitance")
+            found[cell][pin] = positive(pin_group.attributes["capacitance"], f"{path}:{pin_group.line}") * unit
     return found
 
 

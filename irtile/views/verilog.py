@@ -85,6 +85,8 @@ class Parser:
             self.fail(f"expected a name, read {name!r}")
         _, mark, _ = self.next()
         if mark == ":":
+            if name in parent.attributes:
+                self.fail(f"a second {name} in {parent.name} {' '.join(parent.arguments)}".rstrip())
             parent.attributes[name] = self.value()
             self.expect(";")
             return

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found and one case that the carry table found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found and one case that a CI run found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -79,5 +79,9 @@ This table lists the findings of the design review of the architecture in the re
      - Serious
      - None yet. A sweep on extracted netlists needs a layout of each sizing, and drawing the adder tables at other widths has not been tried.
      - The stretch rows ``carry_rise_bridge_over_mirror`` and ``carry_fall_bridge_over_mirror`` of ``signoff run signoff/irtile.toml`` print the ratio at each corner, and ``reports/carry.md`` gives both netlists of each adder.
+   * - Each session was to run one thread, and the characteriser set OMP_NUM_THREADS=1 for it. ngspice ignores that variable and takes its OpenMP thread count from its own ``num_threads``, 2 unless set. Two sessions pinned to two cores then ran four spinning threads, and a CI run's characterisation stalled. The same inv_2 deck, run twice side by side on two cores, finished 4 runs in 20 s against 200 with one thread each.
+     - Serious
+     - Every session deck, and the sizing deck, sets ``num_threads=1`` in its control block before its first analysis. The Liberty files rebuilt to the same digits, and the characterisation of all seven cells took 7.1 minutes of processor time against 17.4 before.
+     - ``tests/test_characterise.py`` holds the line before the deck's first analysis, and ``make`` prints the characterisation stage's wall time.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

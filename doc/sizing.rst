@@ -105,7 +105,7 @@ the delay of fa_cfa_1 were not measured here.
 After extraction
 ----------------
 
-The carry table of ``make study`` at commit 1625fc8 (``python -m irtile.study.carry``, the same slew, load and side
+The carry table of ``make study`` at commit 9702188 (``python -m irtile.study.carry``, the same slew, load and side
 states, and a largest time step of 5 ps) runs the chosen sizing on the extracted netlists and on the schematics.
 Delays are the slower side state of each edge, in ps.
 

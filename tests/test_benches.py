@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from irtile.characterise import session
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases" / "benches"
@@ -37,7 +39,7 @@ def simulate(tmp_path, bench, netlist=None, vdd=1.8):
     included = [f".include {netlist}"] if netlist else []
     deck = tmp_path / f"{bench}.sp"
     deck.write_text("\n".join([title, f".param vdd={vdd}", *included, *body, ".end", ""]))
-    (tmp_path / ".spiceinit").write_text("")
+    (tmp_path / ".spiceinit").write_text(session.ONE_THREAD + "\n")
     environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(tmp_path)}
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr

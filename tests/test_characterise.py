@@ -38,6 +38,7 @@ va a 0 pwl(0 0 {start} 0 {end} {vdd})
 x1 a y vpwr 0 vpwr 0 inv_2
 cl y 0 {load}
 .control
+set num_threads=1
 tran 1e-12 {stop} 0 {step}
 meas tran delay trig v(a) val={half} rise=1 targ v(y) val={half} fall=1
 echo fresh $&delay
@@ -62,6 +63,12 @@ def test_ss_after_tt_matches_a_fresh_ss_session_within_one_percent(tmp_path, ext
 # time step
 
 # the point of inv_2's tables that the largest step moved most
+def test_session_runs_one_thread_before_its_first_analysis(tmp_path):
+    lines = session.Deck([edge(schematic_netlist(), TT)], tmp_path / "models.spice").text().splitlines()
+    first = next(number for number, line in enumerate(lines) if line.split()[:1] in (["tran"], ["op"]))
+    assert "set num_threads=1" in lines[lines.index(".control"):first]
+
+
 def test_largest_step_keeps_a_delay_within_half_a_picosecond_of_a_one_picosecond_step(tmp_path, extracted):
     netlist = session.read_netlist("inv_2", extracted)
     coarse, fine = session.run([edge(netlist, SS, "fall", slew=0.01, load=0.15),

@@ -30,6 +30,10 @@ LARGEST_STEP = 5e-12
 # A line that ngspice prints while it goes on and exits with 0.
 LOG_FAULTS = re.compile(r"^\s*error|ignored|skipped|could not find|aborted|timestep too small|failed!", re.I)
 
+# ngspice takes its OpenMP thread count from its own num_threads, 2 unless set, and not from OMP_NUM_THREADS.
+# Two sessions of two threads each, pinned to two cores, ran about 50 times slower than with one thread each.
+ONE_THREAD = "set num_threads=1"
+
 RESULT = "irtile"
 STARTED = "irtile-run"
 
@@ -198,7 +202,7 @@ class Deck:
                 lines.append(f"{self.source(cell, port)} {self.node(cell, port)} 0 pwl(0 0 1 0)")
             for port in outputs:
                 lines.append(f"{self.load(cell, port)} {self.node(cell, port)} 0 1e-15")
-        lines += [".control", "set noaskquit"]
+        lines += [".control", ONE_THREAD, "set noaskquit"]
         corner = None
         for index, job in enumerate(self.jobs):
             if job.corner != corner:

@@ -185,7 +185,7 @@ def deck(cell, sizings, model_file):
         lines += subcircuit(cell, sizes, name)
         for side, edge in cases():
             lines += instance(cell, name, index, side, edge)
-    lines += [".control", "set noaskquit", f"tran 1e-12 {session.number(stop())} 0 {session.number(STEP)}"]
+    lines += [".control", session.ONE_THREAD, "set noaskquit", f"tran 1e-12 {session.number(stop())} 0 {session.number(STEP)}"]
     for index in range(len(sizings)):
         lines += measurements(index)
     lines += [".endc", ".end", ""]

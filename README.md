@@ -108,6 +108,16 @@ tap, fill_1 and decap_6 have no logic. Each has a bench in `benches/` whose spec
 
 The carry table runs our adders on their extracted netlists and on their schematics, and the kit cell on its SPICE netlist and on the netlist that `signoff extract` gives for its layout. The kit cell is drawn with nfet_01v8 and pfet_01v8_hvt devices, and our adders with nfet_01v8_lvt and pfet_01v8. The paper's figures are printed for comparison only and are never a pass mark.
 
+The carry table below comes from `make study` at commit 9702188, on the extracted netlists. Delays are the slower side state of each edge.
+
+| cell | CI to CO rise, tt (ps) | fall, tt (ps) | rise, ss (ps) | fall, ss (ps) | CI cycle energy, tt (fJ) | area (um2) |
+|---|---|---|---|---|---|---|
+| fa_fb_1 | 237.8 | 270.5 | 396.3 | 386.2 | 102.2 | 25.57 |
+| fa_cfa_1 | 168.2 | 154.7 | 265.1 | 219.2 | 92.1 | 27.17 |
+| sky130_fd_sc_hd__fa_1 | 176.5 | 401.8 | 290.9 | 687.9 | 87.5 | 20.02 |
+
+fa_fb_1 is slower than fa_cfa_1 on both edges at both corners, by 41 % to 76 %, because its CI passes three devices in series where the mirror's passes two. Against the kit's fa_1 it is slower on the rising edge and faster on the falling edge, and its slower edge is the faster of the two cells' slower edges at both corners.
+
 Two stretch rows of `signoff/irtile.limits.toml`, read from `benches/carry.sp`, print fa_fb_1's CI to CO delay over fa_cfa_1's for each edge at each corner and gate nothing.
 
 The design review and the test or run that covers each of its findings are in `doc/design_review.rst`.

@@ -46,7 +46,7 @@ This table lists the findings of the design review of the architecture in the re
    * - Seven by seven tables for every cell at two corners, run with a time step fine enough for accurate delays, did not fit the 60-minute CI budget.
      - Minor
      - The adders use five by five tables. The largest time step is stated and held within 0.5 ps of a 1 ps run. The stage budget counts the installs and the regression and leaves slack for a slower machine.
-     - ``irtile/characterise/library.py`` gives the adders the five by five grid. ``tests/test_characterise.py`` holds one delay at the largest step within 0.5 ps of a 1 ps run. ``make`` prints the characterisation stage's wall time, which has not yet been measured with an adder.
+     - ``irtile/characterise/library.py`` gives the adders the five by five grid. ``tests/test_characterise.py`` holds one delay at the largest step within 0.5 ps of a 1 ps run. ``make`` prints the characterisation stage's wall time. In ``.ci/run`` on two cores at commit 98e5540, the characterisation of all seven cells at both corners, 2,596 transients with both adders, took 216.8 s, and the adder regression 22.4 s.
    * - The worst carry ripple was to be timed on CI rising with one input pattern. On CI falling the bridge charges CON through three series PMOS devices where the mirror gate uses two, and the opposite pattern uses the bridge's other path, so one edge can name the wrong macro faster.
      - Serious
      - Time CI rising and falling, each with A = 0xFF, B = 0 and with A = 0, B = 0xFF. Report the slowest case of each macro and compare OpenSTA on that same edge.

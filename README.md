@@ -58,7 +58,7 @@ The project needs Python 3.11 with `venv`, GNU Make, and the machine's tools Mag
 | `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md` and `reports/paper.md` |
 | `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a transient, and prints the ratio |
 
-Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`.
+Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`. At commit 98e5540 on two cores, `.ci/run` took 411 s in all, of which pytest took 110 s, characterisation 217 s, the adder regression 22 s and `signoff run` 40 s.
 
 ## Views
 

@@ -75,10 +75,6 @@ def run(runs, probe, folder, workers=2):
         return regression.result(), fresh.result()[0]
 
 
-def side_text(job):
-    return " ".join(f"{name}={level}" for name, level in job.levels if name != job.pin)
-
-
 def write_report(path, command, revision, cells, corners, measured, probe, checked, step):
     names = " and ".join(cell.name for cell in cells)
     outputs = list(cells[0].outputs)
@@ -92,7 +88,7 @@ def write_report(path, command, revision, cells, corners, measured, probe, check
              f"within 10 % of the rail that the adder's function model gives in Icarus Verilog.", "",
              "## Fresh-session check", "",
              f"A second session loaded the {probe.corner.process} models on their own and repeated "
-             f"{probe.netlist.cell} {probe.pin} {probe.direction} with {side_text(probe)} at {probe.corner.name}. "
+             f"{probe.netlist.cell} {probe.pin} {probe.direction} with {probe.side()} at {probe.corner.name}. "
              f"The two must agree within {TOLERANCE * 100:g} %.", "",
              "| output | regression (ps) | fresh session (ps) | difference (%) | within |",
              "|---|---|---|---|---|"]

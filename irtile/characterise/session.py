@@ -76,8 +76,12 @@ class Transient:
     load: float
     step: float = LARGEST_STEP
 
+    def side(self):
+        """The levels of the other inputs, as A=1 B=0."""
+        return " ".join(f"{name}={level}" for name, level in self.levels if name != self.pin)
+
     def describe(self):
-        side = " ".join(f"{name}={level}" for name, level in self.levels if name != self.pin)
+        side = self.side()
         return (f"{self.netlist.cell} at {self.corner.name}, {self.pin} {self.direction}"
                 f"{' with ' + side if side else ''}, slew {self.slew:g} ns, load {self.load:g} pF")
 

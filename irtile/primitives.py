@@ -7,9 +7,15 @@ from irtile.tech import MODEL_MIN_WIDTH, TechError, layer, rule, snap
 
 ANYWHERE = (float("-inf"), float("inf"))
 
-# The met1 of the platform's default mcon via, L1M1_PR in the sky130hs technology LEF, which the router
-# drops on a pin: 0.06 um past the cut along the track and 0.03 um across it.
-ACCESS_LANDING = (snap(rule("ct.1") / 2 + rule("m1.5")), snap(rule("ct.1") / 2 + rule("m1.4")))
+# The platform's default vias, L1M1_PR and M1M2_PR of the sky130hs technology LEF, as half sizes along and
+# across a horizontal track. The router stacks both on a pin to reach it from met2, so a pin keeps room for
+# the larger met1 landing, M1M2_PR's 0.32 um by 0.26 um.
+L1M1_MET1 = (snap(rule("ct.1") / 2 + rule("m1.5")), snap(rule("ct.1") / 2 + rule("m1.4")))
+M1M2_MET1 = (snap(rule("via.1a") / 2 + rule("via.5a")), snap(rule("via.1a") / 2 + rule("via.4a")))
+M1M2_MET2 = (snap(rule("via.1a") / 2 + rule("m2.4")), snap(rule("via.1a") / 2 + rule("m2.5")))
+ACCESS_LANDINGS = {"L1M1_PR": L1M1_MET1, "M1M2_PR": M1M2_MET1}
+VIA_STACK = [("li1", (rule("ct.1") / 2,) * 2), ("mcon", (rule("ct.1") / 2,) * 2), ("met1", L1M1_MET1), ("met1", M1M2_MET1),
+             ("via", (rule("via.1a") / 2,) * 2), ("met2", M1M2_MET2)]
 
 
 class DrawError(Exception):
@@ -98,10 +104,13 @@ class CellLayout:
         return merged
 
     def _check_access(self, cell):
-        """Each li1 pin must hold an mcon at its access point, and the cell's met1 must leave room for the landing."""
-        li1 = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer("li1")]
-        met1 = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer("met1")]
-        half_x, half_y = ACCESS_LANDING
+        """Each li1 pin must hold an mcon at its access point, and the cell's met1 must leave room for both vias'
+        landings there. Met1 that the pin's own li1 reaches through an mcon may run under a landing, where the two
+        merge."""
+        def on(name):
+            return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer(name)]
+
+        li1, met1, cuts = on("li1"), on("met1"), on("mcon")
         for text in cell.labels:
             if (text.layer, text.texttype) != layer("li1.label"):
                 continue
@@ -109,10 +118,20 @@ class CellLayout:
             cut = gdstk.rectangle((x - rule("ct.1") / 2, y - rule("ct.1") / 2), (x + rule("ct.1") / 2, y + rule("ct.1") / 2))
             if gdstk.boolean(cut, li1, "not"):
                 raise DrawError(f"{self.name}: pin {text.text} has no li1 under an mcon at ({x:g}, {y:g})")
+            pin = [polygon for polygon in li1 if gdstk.boolean(cut, polygon, "and")]
+            reached = [one for one in cuts if not gdstk.boolean(one, pin, "not")]
+            own = [polygon for polygon in met1 if gdstk.boolean(polygon, reached, "and")]
             room = rule("m1.2") - 1e-6
-            landing = gdstk.rectangle((x - half_x - room, y - half_y - room), (x + half_x + room, y + half_y + room))
-            if gdstk.boolean(landing, met1, "and"):
-                raise DrawError(f"{self.name}: the cell's met1 lies within m1.2 of pin {text.text}'s access point")
+            for via, (half_x, half_y) in ACCESS_LANDINGS.items():
+                landing = gdstk.rectangle((x - half_x, y - half_y), (x + half_x, y + half_y))
+                grown = gdstk.rectangle((x - half_x - room, y - half_y - room), (x + half_x + room, y + half_y + room))
+                for polygon in met1:
+                    if not gdstk.boolean(grown, polygon, "and"):
+                        continue
+                    if any(polygon is one for one in own) and gdstk.boolean(landing, polygon, "and"):
+                        continue
+                    raise DrawError(f"{self.name}: the cell's met1 lies within m1.2 of the {via} landing on pin "
+                                    f"{text.text}'s access point")
 
     # devices
 

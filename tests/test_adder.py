@@ -104,9 +104,50 @@ def test_route_that_cannot_be_drawn_is_refused(route, message):
 
 
 def test_pin_without_its_own_gate_contact_is_refused():
-    pins = dict(module("fa_fb_1").PINS, A=(12, 3))
+    pins = dict(module("fa_fb_1").PINS, A=(12, 4))
     with pytest.raises(DrawError, match="pin A at site 12 has no gate contact of its own beside it"):
         draw("fa_fb_1", plan("fa_fb_1", PINS=pins))
+
+
+def test_route_to_a_pin_on_another_track_is_refused():
+    pins = dict(module("fa_fb_1").PINS, A=(2, 3))
+    with pytest.raises(DrawError, match="a route on T4 ends on pin A, whose access point is on T3"):
+        draw("fa_fb_1", plan("fa_fb_1", PINS=pins))
+
+
+def test_route_to_a_pin_the_plan_does_not_place_is_refused():
+    pins = {name: place for name, place in module("fa_fb_1").PINS.items() if name != "B"}
+    with pytest.raises(DrawError, match="a route ends on pin B, which the plan does not place"):
+        draw("fa_fb_1", plan("fa_fb_1", PINS=pins))
+
+
+def test_route_to_the_pin_of_another_net_is_refused():
+    routes = [("A", "T5", ("pin", "B"), ("pad", 6))] + module("fa_fb_1").ROUTES
+    with pytest.raises(DrawError, match=r"a route of A ends on \('pin', 'B'\), which belongs to B"):
+        draw("fa_fb_1", plan("fa_fb_1", ROUTES=routes))
+
+
+# Each route on a met1 track is a 0.14 um wire with 0.23 um landings only around its two mcons, so a via1
+# landing on a pin of the next track clears it.
+@pytest.mark.parametrize("name", ADDERS)
+def test_met1_routes_are_minimum_width_between_their_landings(name):
+    cell = draw(name, module(name))
+    half = rule("ct.1") / 2 + rule("m1.5")
+    for net, resource, start, end in module(name).ROUTES:
+        if resource not in adder.TRACKS:
+            continue
+        y = row.met1_track(adder.TRACKS[resource])
+        ends = [one for one in cell.polygons if (one.layer, one.datatype) == layer("mcon")
+                and abs((one.bounding_box()[0][1] + one.bounding_box()[1][1]) / 2 - y) < 1e-6]
+        xs = sorted((box[0][0] + box[1][0]) / 2 for box in (one.bounding_box() for one in ends))
+        for left, right in zip(xs, xs[1:]):
+            if right - left > 2 * half + rule("m1.2"):
+                middle = gdstk.rectangle((left + half + 0.01, y - rule("ct.1") / 2 - rule("m1.4")),
+                                         (right - half - 0.01, y + rule("ct.1") / 2 + rule("m1.4")))
+                met1 = [one for one in cell.polygons if (one.layer, one.datatype) == layer("met1")]
+                covered = gdstk.boolean(middle, met1, "and")
+                height = max(box[1][1] - box[0][1] for box in (one.bounding_box() for one in covered)) if covered else 0
+                assert height <= rule("m1.1") + 1e-6, (name, resource, left, right)
 
 
 def rectangles(cell, name):

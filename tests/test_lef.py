@@ -30,3 +30,27 @@ def test_pin_directions():
 def test_tie_outputs_are_outputs():
     wanted = schematic.read("tie")
     assert [lef.direction(wanted, port) for port in ("HI", "LO")] == ["OUTPUT", "OUTPUT"]
+
+
+def adder_lef(name):
+    wanted = schematic.read(name)
+    return lef.macro_lef(module(name).draw(wanted), wanted, module(name).SITES * 0.48, "CORE", GENERATOR)
+
+
+def pin_block(text, pin):
+    return re.search(rf"  PIN {pin}\n(.*?)\n  END {pin}", text, re.S)[1]
+
+
+# B's route on track 5 runs through its access point, so the LEF lists that met1 with pin B and not as OBS
+def test_met1_joined_to_a_pin_is_listed_with_the_pin():
+    text = adder_lef("fa_fb_1")
+    block = pin_block(text, "B")
+    assert "LAYER li1 ;" in block and "LAYER met1 ;" in block
+    obstruction = re.search(r"  OBS\n(.*?)\n  END", text, re.S)[1]
+    for rect in re.findall(r"RECT [^;]+;", re.search(r"LAYER met1 ;\n(.*)", block, re.S)[1]):
+        assert rect not in obstruction
+
+
+def test_pin_without_met1_has_only_li1():
+    block = pin_block(inv_2_lef(), "A")
+    assert "LAYER li1 ;" in block and "LAYER met1 ;" not in block

@@ -75,29 +75,43 @@ def test_pin_without_li1_under_its_access_point_is_refused():
         layout.finish()
 
 
-# the landing of L1M1_PR reaches 0.385 um along the track, and m1.2 keeps other met1 0.14 um further
-@pytest.mark.parametrize("left, refused", [(0.52, True), (0.525, False)])
+# M1M2_PR's met1 reaches 0.16 um along the track from the pin, past L1M1_PR's 0.145 um, and m1.2 keeps other
+# met1 0.14 um further, so the first clear x is 0.24 + 0.16 + 0.14 = 0.54 um
+@pytest.mark.parametrize("left, refused", [(0.535, True), (0.54, False)])
 def test_cell_met1_must_keep_clear_of_pin_access(left, refused):
     layout = CellLayout("probe", 3)
     layout.li1(0.155, 1.4, 0.325, 1.9)
     layout.pin("A", row.li1_track(0), row.met1_track(4))
     layout.rect("met1", left, 1.5, left + 0.2, 1.8)
     if refused:
-        with pytest.raises(DrawError, match="within m1.2 of pin A"):
+        with pytest.raises(DrawError, match="within m1.2 of the M1M2_PR landing on pin A"):
             layout.finish()
     else:
         layout.finish()
 
 
-# across the track the landing reaches 0.115 um, so a wire on the next track (edge 0.255 um away) just clears it
-@pytest.mark.parametrize("bottom, refused", [(1.915, True), (1.92, False)])
-def test_cell_met1_on_the_next_track_may_pass_a_pin(bottom, refused):
+# Between 0.525 and 0.54 um only M1M2_PR's landing is too close, so the check names that via.
+def test_access_check_holds_the_larger_landing():
     layout = CellLayout("probe", 3)
     layout.li1(0.155, 1.4, 0.325, 1.9)
     layout.pin("A", row.li1_track(0), row.met1_track(4))
-    layout.rect("met1", 0.1, bottom, 1.0, bottom + 0.23)
+    layout.rect("met1", 0.53, 1.5, 0.73, 1.8)
+    with pytest.raises(DrawError, match="M1M2_PR") as caught:
+        layout.finish()
+    assert "L1M1_PR" not in str(caught.value)
+
+
+# Across the track M1M2_PR's landing reaches 0.13 um, so a 0.14 um wire on the next track (its edge 0.30 um from
+# the pin's track) passes a pin, and a 0.23 um mcon landing there (edge 0.255 um away) does not.
+@pytest.mark.parametrize("half_width, refused", [(0.115, True), (0.105, True), (0.1, False), (0.07, False)])
+def test_cell_met1_on_the_next_track_may_pass_a_pin(half_width, refused):
+    layout = CellLayout("probe", 3)
+    layout.li1(0.155, 1.4, 0.325, 1.9)
+    layout.pin("A", row.li1_track(0), row.met1_track(4))
+    y = row.met1_track(5)
+    layout.rect("met1", 0.1, y - half_width, 1.0, y + half_width)
     if refused:
-        with pytest.raises(DrawError, match="within m1.2 of pin A"):
+        with pytest.raises(DrawError, match="within m1.2 of the M1M2_PR landing on pin A"):
             layout.finish()
     else:
         layout.finish()
@@ -134,3 +148,33 @@ def test_contact_range_too_short_for_a_licon_is_refused():
     layout = CellLayout("probe", 3)
     with pytest.raises(DrawError, match="no licon fits site 0"):
         layout.diffusion("nfet", 0, 2, 0.64, {0: (0.43, 0.599)})
+
+
+def pin_with_own_route(joined, overlap):
+    """A pin on track 4 whose li1 reaches met1 on the same track, through an mcon when joined."""
+    layout = CellLayout("probe", 4)
+    y = row.met1_track(4)
+    layout.li1(0.155, 1.4, 1.285, 1.9)
+    layout.pin("A", row.li1_track(0), y)
+    if joined:
+        layout.cut("mcon", row.li1_track(2), y)
+    left = 0.24 if overlap else 0.46
+    layout.rect("met1", left, y - 0.07, 1.4, y + 0.07)
+    layout.rect("met1", row.li1_track(2) - 0.145, y - 0.115, row.li1_track(2) + 0.145, y + 0.115)
+    return layout
+
+
+def test_pin_may_take_its_landing_on_its_own_route():
+    pin_with_own_route(joined=True, overlap=True).finish()
+
+
+def test_route_of_another_net_under_a_landing_is_refused():
+    with pytest.raises(DrawError, match="within m1.2 of the L1M1_PR landing on pin A"):
+        pin_with_own_route(joined=False, overlap=True).finish()
+
+
+# the pin's own met1 that stops 0.06 um short of M1M2_PR's landing would leave a gap under m1.2
+def test_own_route_that_stops_short_of_the_landing_is_refused():
+    layout = pin_with_own_route(joined=True, overlap=False)
+    with pytest.raises(DrawError, match="within m1.2 of the L1M1_PR landing on pin A"):
+        layout.finish()

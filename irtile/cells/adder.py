@@ -23,7 +23,8 @@ def cut_band(track):
 
 
 # The two p-side lanes lie on met1 tracks 5 and 6, so a net on either can drop an mcon anywhere along it.
-LANES = {"L2": N_LANE, "P1": cut_band(5), "P2": cut_band(6)}
+# Lane G runs at the height of the gate contacts and joins two of them where no other pad lies between.
+LANES = {"L2": N_LANE, "G": PAD, "P1": cut_band(5), "P2": cut_band(6)}
 TRACKS = {f"T{index}": index for index in range(1, 8)}
 
 
@@ -143,6 +144,13 @@ class Adder:
     def terminal(self, end, resource):
         """The x of one end of a route, after drawing the li1 that carries it to the resource's height."""
         kind, where = end
+        if kind == "pin":
+            if where not in self.plan.PINS:
+                raise DrawError(f"{self.name}: a route ends on pin {where}, which the plan does not place")
+            site, track = self.plan.PINS[where]
+            if resource != f"T{track}":
+                raise DrawError(f"{self.name}: a route on {resource} ends on pin {where}, whose access point is on T{track}")
+            return row.site_centre(site)
         if kind == "cross":
             if where not in self.crossings:
                 raise DrawError(f"{self.name}: site {where} has no n to p strap")
@@ -164,7 +172,7 @@ class Adder:
         if kind == "pad":
             x = self.pads[where]
             reach = {"T3": (cut_band(3)[0], PAD[1]), "T4": (PAD[0], cut_band(4)[1]), "L2": (N_LANE[0], PAD[1]),
-                     "P1": (PAD[0], cut_band(5)[1]), "T5": (PAD[0], cut_band(5)[1]),
+                     "G": PAD, "P1": (PAD[0], cut_band(5)[1]), "T5": (PAD[0], cut_band(5)[1]),
                      "P2": (PAD[0], cut_band(6)[1]), "T6": (PAD[0], cut_band(6)[1])}
             if resource not in reach:
                 raise DrawError(f"{self.name}: a gate contact cannot reach {resource}")
@@ -176,6 +184,8 @@ class Adder:
         kind, where = end
         if kind == "pad":
             return self.columns.get(where)
+        if kind == "pin":
+            return where
         return self.nodes.get(where)
 
     def route(self, net, resource, start, end):
@@ -189,11 +199,14 @@ class Adder:
             low, high = LANES[resource]
             self.layout.li1(xa - WIRE / 2, low, xb + WIRE / 2, high)
             return
+        # A met1 route is a minimum-width wire between two mcon landings. A landing-wide route would come
+        # 0.125 um from the via1 landing that the router puts on a pin of the next track, under m1.2.
         y = row.met1_track(TRACKS[resource])
         along = rule("ct.1") / 2 + rule("m1.5")
         across = rule("ct.1") / 2 + rule("m1.4")
-        self.layout.rect("met1", xa - along, y - across, xb + along, y + across)
+        self.layout.rect("met1", xa, y - rule("m1.1") / 2, xb, y + rule("m1.1") / 2)
         for x in (xa, xb):
+            self.layout.rect("met1", x - along, y - across, x + along, y + across)
             self.layout.cut("mcon", x, y)
 
     # pins

@@ -27,16 +27,17 @@ PADS = [((1,), ("site", 0))] + [((column,), ("column", column)) for column in (2
 
 CROSSINGS = {"CON", "SN", "S", "CO"}
 
-# net, resource (met1 track T1 to T7, or li1 lane L2, P1, P2), and the two ends
+# net, resource (met1 track T1 to T7, or li1 lane L2, G, P1, P2), and the two ends, where a pin end is its
+# access point and the route runs on that pin's track
 ROUTES = [
     ("CI", "T6", ("pad", 1), ("pad", 6)),
     ("CI", "T3", ("pad", 6), ("pad", 11)),
     ("A", "T3", ("pad", 2), ("pad", 5)),
     ("A", "T4", ("pad", 5), ("pad", 8)),
     ("A", "T4", ("pad", 8), ("pad", 13)),
-    ("B", "T4", ("pad", 3), ("pad", 4)),
+    ("B", "G", ("pad", 3), ("pad", 4)),
     ("B", "T5", ("pad", 4), ("pad", 7)),
-    ("B", "T5", ("pad", 7), ("pad", 12)),
+    ("B", "T5", ("pad", 7), ("pin", "B")),
     ("CON", "L2", ("cross", 1), ("pad", 9)),
     ("CON", "T6", ("pad", 9), ("pad", 16)),
     ("SN", "L2", ("cross", 10), ("pad", 14)),
@@ -47,7 +48,7 @@ ROUTES = [
 ]
 
 # pin: (site, met1 track)
-PINS = {"CI": (0, 4), "A": (2, 5), "B": (7, 6), "S": (14, 1), "CO": (16, 4)}
+PINS = {"CI": (0, 4), "A": (2, 5), "B": (11, 5), "S": (14, 1), "CO": (16, 4)}
 
 
 def draw(schematic):

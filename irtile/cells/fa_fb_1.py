@@ -37,13 +37,14 @@ PADS = [
 
 CROSSINGS = {"CON", "SN", "S", "CO"}
 
-# net, resource (met1 track T1 to T7, or li1 lane L2, P1, P2), and the two ends
+# net, resource (met1 track T1 to T7, or li1 lane L2, G, P1, P2), and the two ends, where a pin end is its
+# access point and the route runs on that pin's track
 ROUTES = [
     ("CI", "P1", ("pad", 1), ("pad", 3)),
-    ("A", "T4", ("pad", 2), ("pad", 6)),
+    ("A", "T4", ("pin", "A"), ("pad", 6)),
     ("A", "L2", ("pad", 6), ("pad", 9)),
-    ("B", "T5", ("pad", 5), ("pad", 7)),
-    ("B", "T5", ("pad", 7), ("pad", 11)),
+    ("B", "T5", ("pad", 5), ("pin", "B")),
+    ("B", "T5", ("pin", "B"), ("pad", 11)),
     ("CON", "T3", ("cross", 5), ("pad", 10)),
     ("CON", "T3", ("pad", 10), ("pad", 12)),
     ("CON", "T6", ("pad", 12), ("pad", 15)),
@@ -59,7 +60,7 @@ ROUTES = [
 ]
 
 # pin: (site, met1 track)
-PINS = {"CI": (0, 4), "A": (2, 3), "B": (7, 4), "S": (13, 1), "CO": (15, 4)}
+PINS = {"CI": (0, 4), "A": (2, 4), "B": (7, 5), "S": (13, 1), "CO": (15, 4)}
 
 
 def draw(schematic):

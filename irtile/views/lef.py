@@ -1,3 +1,5 @@
+import gdstk
+
 from irtile import template as row
 from irtile.tech import layer
 
@@ -28,6 +30,12 @@ def on_layer(cell, name):
 
 def holding(polygons, point):
     return [polygon for polygon in polygons if polygon.contain(point)]
+
+
+def reached(cell, li1, met1):
+    """The met1 polygons that an mcon joins to the given li1 polygons."""
+    cuts = [cut for cut in on_layer(cell, "mcon") if not gdstk.boolean(cut, li1, "not")]
+    return [polygon for polygon in met1 if gdstk.boolean(polygon, cuts, "and")]
 
 
 def site_lef(generator):
@@ -66,8 +74,14 @@ def macro_lef(cell, schematic, width, kind, generator):
             found = holding(polygons, point) if point else []
             if not found:
                 raise LefError(f"{cell.name}: no {metal} carries the label {port}")
-            used.update(map(id, found))
-            shapes = [(metal, [shape(polygon) for polygon in found])]
+            shapes = [(metal, found)]
+
+            # Met1 that an mcon joins to the pin's li1 carries the pin's own net, and the router's via landing may
+            # merge with it, so it is listed with the pin and not as an obstruction.
+            if metal == "li1":
+                shapes.append(("met1", reached(cell, found, met1)))
+            used.update(id(polygon) for _, group in shapes for polygon in group)
+            shapes = [(name, [shape(polygon) for polygon in group]) for name, group in shapes if group]
         lines += [f"  PIN {port}", f"    DIRECTION {direction(schematic, port)} ;", f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
         area = sum(one.width * one.length for one in schematic.devices if one.gate == port)
         if area and port not in SUPPLIES:

@@ -2,7 +2,8 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS := signoff/irtile.toml
+LIBRARY := signoff/irtile.toml
+CONFIGS := $(LIBRARY) signoff/access.toml
 
 # each stage prints its own wall time
 define timed
@@ -12,9 +13,14 @@ endef
 
 DRAWN = $$($(PY) -c "from irtile.cells import CELLS; print(*CELLS)")
 
-.PHONY: all deps cells lef extract characterise timing regression views study signoff pending test bench-char clean
+.PHONY: all kit deps cells lef extract characterise timing regression views study signoff pending test bench-char clean
 
-all: deps cells extract characterise timing regression signoff pending
+all: kit deps cells extract characterise timing regression signoff pending
+
+# Extraction, characterisation and the tests need the kit, so a missing kit stops the run before anything is built.
+kit:
+	$(if $(PDK_ROOT),,$(error PDK_ROOT is not set, so the sky130A kit cannot be found))
+	$(if $(wildcard $(PDK_ROOT)/sky130A),,$(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A))
 
 # The package itself is never installed into the venv: commands run from the project's root, so the
 # copies that the faults check makes import their own patched sources.
@@ -26,34 +32,34 @@ $(VENV)/installed: pyproject.toml
 deps:
 	$(call timed,python dependencies,$(MAKE) --no-print-directory $(VENV)/installed)
 
-cells:
-	$(call timed,cells and LEF,$(PY) -m irtile.build)
+cells: deps
+	$(call timed,cells and LEF,$(PY) -m irtile.build && $(PY) -m irtile.access)
 
-extract: cells
-	$(call timed,signoff extract,$(SIGNOFF) extract $(CONFIGS) $(DRAWN))
+extract: kit cells
+	$(call timed,signoff extract,$(SIGNOFF) extract $(LIBRARY) $(DRAWN))
 
-characterise:
+characterise: kit deps
 	$(call timed,characterisation,$(PY) -m irtile.characterise)
 
-timing:
+timing: deps
 	$(call timed,timing views,$(PY) -m irtile.views.liberty --results build/char/results --out build/lib \
 		&& $(PY) -m irtile.views.verilog --lib build/lib/irtile__tt_025C_1v80.lib --out build/verilog)
 
-regression:
+regression: kit deps extract
 	$(call timed,adder regression,$(PY) -m irtile.characterise.regression)
 
 lef: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-views: lef extract characterise timing
+views: kit lef extract characterise timing
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 # Reports name the commit that they were made at, so this runs on a committed tree.
-study: deps extract
-	$(SIGNOFF) extract $(CONFIGS) sky130_fd_sc_hd__fa_1 --to build/kit --out build/signoff/kit
+study: kit deps extract
+	$(SIGNOFF) extract $(LIBRARY) sky130_fd_sc_hd__fa_1 --to build/kit --out build/signoff/kit
 	$(PY) -m irtile.characterise.regression --report reports/transitions.md
 	$(PY) -m irtile.study.carry
 	$(PY) -m irtile.study.paper
@@ -65,11 +71,11 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: deps
+test: kit deps
 	$(call timed,pytest,$(PY) -m pytest -q)
 
 # one session against a model load for every transient, both serial
-bench-char: deps extract
+bench-char: kit deps extract
 	$(PY) -m irtile.characterise.benchmark inv_2
 
 clean:

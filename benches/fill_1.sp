@@ -5,7 +5,8 @@ vdd vpwr 0 dc {vdd} ac 1
 .control
 * leakage into VPWR at vdd
 op
-let leakage_pa = -i(vdd) * 1e12
+* The current is taken from zero, since negating a zero current prints -0.
+let leakage_pa = 0 - i(vdd) * 1e12
 print leakage_pa
 
 * The AC source has an amplitude of 1 V, so C = Im(I) / (2 pi f) with I the current into VPWR.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found and one case that a CI run found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found and one case that a random fault draw found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -83,5 +83,13 @@ This table lists the findings of the design review of the architecture in the re
      - Serious
      - Every session deck, and the sizing deck, sets ``num_threads=1`` in its control block before its first analysis. The Liberty files rebuilt to the same digits, and the characterisation of all seven cells took 7.1 minutes of processor time against 17.4 before.
      - ``tests/test_characterise.py`` holds the line before the deck's first analysis, and ``make`` prints the characterisation stage's wall time.
+   * - The router reaches a pin from met2 through L1M1_PR and M1M2_PR stacked on its access point. M1M2_PR's met1 landing is 0.26 um across the track, and the adders' 0.23 um met1 routes on both neighbouring tracks passed 0.125 um from it, under m1.2. A trial of the installed flow on a block of four fa_fb_1 and four fa_cfa_1 left 17 m1.2 markers in the kit's deck, each at a via1 on a B pin, and the pin access check kept room only for L1M1_PR.
+     - Serious
+     - The access check keeps room for the met1 landings of both vias and accepts met1 of the pin's own net where it merges with the landing, which the LEF then lists with the pin. Adder met1 routes are 0.14 um wires with 0.23 um landings only around their mcons. B's route in both adders, and A's in fa_fb_1, runs on its pin's track through the access point, and fa_cfa_1 joins its first two B gate contacts on li1 at the gate-contact height.
+     - ``python -m irtile.access`` draws a test cell for each pin of every drawn cell with the two vias and a met2 wire past the top edge, and ``signoff run signoff/access.toml`` holds all 14 to both decks and LVS. ``tests/test_primitives.py`` holds met1 just inside and outside each landing and a route of the pin's own net, and ``tests/test_adder.py`` the width of the routes.
+   * - A results file that lacked the leakage of one input state passed the Liberty writer, which wrote the states it was given and their mean as the cell's leakage. A random fault draw at commit 7838619 left out one state of fa_fb_1, and the arcs check, which compares at most three states, did not see it.
+     - Serious
+     - The Liberty writer refuses a cell whose results lack any of its input states or hold one twice, and names the results file and each missing state.
+     - ``tests/test_liberty.py`` gives the writer an adder's results without the state A = 1, B = 0, CI = 1, drops each of the eight states in turn, and drops either state of inv_2, and each must fail. A full set of states passes.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

@@ -83,6 +83,13 @@ def test_carry_bench_without_the_adders_prints_no_figure(tmp_path):
     assert figures(text) == {}
 
 
+@pytest.mark.parametrize("bench, case", [("tap", "tap_wide"), ("fill_1", "fill_1_wells"), ("decap_6", "decap_6_open")])
+def test_cell_without_a_path_between_the_rails_prints_a_leakage_of_0(tmp_path, bench, case):
+    code, text = simulate(tmp_path, bench, CASES / f"{case}.spice")
+    assert code == 0, text
+    assert re.findall(r"^leakage_pa = (\S+)$", text, re.M) == ["0.000000e+00"]
+
+
 def test_leakage_follows_vdd(tmp_path):
     code, text = simulate(tmp_path, "tap", CASES / "tap_leaky.spice", vdd=1.6)
     assert code == 0, text

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from irtile.cells import CELLS
 from irtile.characterise import function, library, session
 from irtile.characterise.__main__ import main
 from irtile.characterise.session import Corner, Operating, SessionError, Transient
@@ -377,3 +378,12 @@ def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
     assert code == 1
     assert "the extracted netlist of inv_2 is missing" in capsys.readouterr().err
     assert not (tmp_path / "char" / "results").exists()
+
+
+@pytest.mark.parametrize("cells", [["nand2_1"], ["inv_2", "nand2_1"]], ids=["alone", "after a drawn cell"])
+def test_command_names_an_unknown_cell_and_the_drawn_ones(tmp_path, capsys, cells):
+    code = main([*cells, "--extracted", str(tmp_path), "--out", str(tmp_path / "char")])
+    assert code == 1
+    assert capsys.readouterr().err == (f"python -m irtile.characterise: unknown cell nand2_1: irtile draws "
+                                       f"{', '.join(CELLS)}\n")
+    assert not (tmp_path / "char").exists()

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from irtile.characterise import function
+from irtile.characterise import function, session
 from irtile.characterise.function import FunctionError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "function"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -60,6 +61,15 @@ def test_tie_has_one_state_and_no_arcs():
     assert function.states(model) == [{}]
     assert function.transitions(model) == []
     assert function.arcs(model) == []
+
+
+@pytest.mark.parametrize("name", ["tap", "fill_1", "decap_6"])
+def test_cell_without_logic_has_a_model_of_the_schematic_power_pins(name):
+    model = function.read(name)
+    assert (model.inputs, model.outputs, model.functions, model.table) == ((), (), {}, {(): {}})
+    assert model.supplies == session.read_netlist(name, ROOT / "cells").ports
+    assert function.states(model) == [{}]
+    assert function.transitions(model) == function.arcs(model) == []
 
 
 def test_adder_table_and_functions():
@@ -156,6 +166,7 @@ def test_undriven_output_is_refused():
     ("vector_port", "inv_2", "inv_2.v:3: cannot read 'input [1:0] A'"),
     ("unknown_name", "inv_2", "inv_2.v:7: VPWR in '!A & VPWR' is not an input"),
     ("wrong_name", "inv_2", "inv_2.v:2: the module is inv_1, not inv_2"),
+    ("no_output", "inv_2", "inv_2.v: inv_2 declares no output"),
     ("keyword_port", "inv_2", "iverilog failed on the model of inv_2"),
 ])
 def test_bad_model_is_refused(case, name, message):

@@ -11,6 +11,7 @@ from irtile.views import liberty
 
 CASES = Path(__file__).resolve().parent / "cases" / "results"
 GOOD = CASES / "made_up"
+ADDER = CASES / "made_up_adder"
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 ORDER = ["inv_2", "tie", "tap", "fill_1", "decap_6"]
 
@@ -61,7 +62,8 @@ def test_cells_outside_the_list_follow_by_name():
 
 
 @pytest.mark.parametrize("case, corner", [("made_up", "tt_025C_1v80"), ("made_up", "ss_100C_1v60"),
-                                          ("made_up_two_senses", "tt_025C_1v80"), ("made_up_5x5", "tt_025C_1v80")])
+                                          ("made_up_two_senses", "tt_025C_1v80"), ("made_up_5x5", "tt_025C_1v80"),
+                                          ("made_up_adder", "tt_025C_1v80")])
 def test_opensta_reads_the_library_cleanly(tmp_path, capsys, case, corner):
     library = written(tmp_path, capsys, CASES / case) / f"irtile__{corner}.lib"
     script = tmp_path / "read.tcl"
@@ -119,6 +121,13 @@ def test_leakage_states_carry_when_and_supply(tmp_path, capsys):
     assert re.findall(r"leakage_power \(\) \{\n\s+(\w+)", cell_text(text, "tie")) == ["value"]
 
 
+def test_adder_has_the_leakage_of_every_input_state(tmp_path, capsys):
+    text = cell_text((written(tmp_path, capsys, ADDER) / "irtile__tt_025C_1v80.lib").read_text(), "fa_fb_1")
+    states = re.findall(r'leakage_power \(\) \{\n\s+when : "(\S+)";\n\s+value : (\S+);', text)
+    assert states == [("!A&!B&!CI", "0.61"), ("!A&!B&CI", "0.265"), ("!A&B&!CI", "0.29"), ("!A&B&CI", "1.31"),
+                      ("A&!B&!CI", "0.274"), ("A&!B&CI", "1.32"), ("A&B&!CI", "0.438"), ("A&B&CI", "0.103")]
+
+
 def test_input_pin_capacitance(tmp_path, capsys):
     pin = cell_text((written(tmp_path, capsys) / "irtile__tt_025C_1v80.lib").read_text(), "inv_2").split('pin ("A")')[1]
     assert [attribute(pin, name) for name in ("capacitance", "rise_capacitance", "fall_capacitance")] == [0.00225, 0.0023, 0.0022]
@@ -170,9 +179,9 @@ def test_numbers_round_by_at_most_a_hundredth_of_a_percent(value):
     assert abs(float(text) - value) <= 1e-4 * abs(value)
 
 
-def broken(tmp_path, change, cell="inv_2", corner="tt_025C_1v80"):
+def broken(tmp_path, change, cell="inv_2", corner="tt_025C_1v80", case=GOOD):
     results = tmp_path / "results"
-    shutil.copytree(GOOD, results)
+    shutil.copytree(case, results)
     path = results / corner / f"{cell}.json"
     data = json.loads(path.read_text())
     change(data)
@@ -217,14 +226,37 @@ def long_row(data):
     (lambda data: data["slews_ns"].reverse(), "slews_ns does not increase"),
     (lambda data: data["arcs"][0].__setitem__("sense", "unate"), "arcs[0] runs 'A' to 'Y' as 'unate'"),
     (lambda data: data["leakage_nw"][0]["state"].__setitem__("A", 2), "leakage_nw[0].state"),
+    (lambda data: data["leakage_nw"].pop(0), "leakage_nw holds 1 of the 2 input states and lacks A=0"),
+    (lambda data: data["leakage_nw"].pop(1), "leakage_nw holds 1 of the 2 input states and lacks A=1"),
+    (lambda data: data["leakage_nw"][1]["state"].__setitem__("A", 0), "leakage_nw[1].state repeats the state"),
     (lambda data: data.__setitem__("cell", "inv_4"), "cell is 'inv_4'"),
     (lambda data: data.__setitem__("temp", 27), "temp is 27"),
 ], ids=["no capacitance", "no vdd", "no power table", "no leakage value", "no fall capacitance", "six rows",
         "eight rows", "six columns", "eight columns", "text value", "null value", "boolean value", "text vdd",
-        "equal loads", "falling slews", "unknown sense", "state level 2", "wrong cell", "other temperature"])
+        "equal loads", "falling slews", "unknown sense", "state level 2", "no state A=0", "no state A=1",
+        "repeated state", "wrong cell", "other temperature"])
 def test_broken_result_stops_the_writer(tmp_path, capsys, change, key):
     results, path = broken(tmp_path, change)
     assert_fails(capsys, tmp_path, results, path, key)
+
+
+def test_adder_lacking_a_leakage_state_stops_the_writer(tmp_path, capsys):
+    results = CASES / "made_up_adder_lacks_a_state"
+    assert_fails(capsys, tmp_path, results, results / "tt_025C_1v80" / "fa_fb_1.json",
+                 "leakage_nw holds 7 of the 8 input states and lacks A=1 B=0 CI=1")
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_each_leakage_state_of_an_adder_is_needed(tmp_path, capsys, index):
+    state = result("tt_025C_1v80", "fa_fb_1", ADDER)["leakage_nw"][index]["state"]
+    results, path = broken(tmp_path, lambda data: data["leakage_nw"].pop(index), "fa_fb_1", case=ADDER)
+    named = " ".join(f"{pin}={level}" for pin, level in state.items())
+    assert_fails(capsys, tmp_path, results, path, f"holds 7 of the 8 input states and lacks {named}")
+
+
+def test_cell_without_inputs_needs_its_one_leakage_state(tmp_path, capsys):
+    results, path = broken(tmp_path, lambda data: data["leakage_nw"].clear(), "tie")
+    assert_fails(capsys, tmp_path, results, path, "leakage_nw is [], not a list of states")
 
 
 def test_garbled_json_stops_the_writer(tmp_path, capsys):

@@ -26,6 +26,27 @@ module bench;
 endmodule
 """
 
+# a row of the cells without logic around an inverter, on the rails of a supply1 and a supply0 net
+PLACED = """`timescale 1ns / 1ps
+module placed;
+  supply1 vpwr;
+  supply0 vgnd;
+  reg a = 1'b0;
+  wire y;
+  tap tap0 (.VPWR(vpwr), .VGND(vgnd));
+  fill_1 fill0 (.VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd));
+  inv_2 inverter (.A(a), .Y(y), .VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd));
+  decap_6 decap0 (.VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd));
+  initial begin
+    #1 $display("y %b", y);
+    a = 1'b1;
+    #1 $display("y %b", y);
+  end
+endmodule
+"""
+WITHOUT_LOGIC = ["tap", "fill_1", "decap_6"]
+COMMITTED = Path(__file__).resolve().parent.parent / "verilog"
+
 
 def library(tmp_path, results):
     assert liberty.main(["--results", str(results), "--out", str(tmp_path / "lib")]) == 0
@@ -84,6 +105,43 @@ def test_cell_without_arcs_gets_no_specify_block(tmp_path, capsys):
     text = (written(tmp_path, capsys, CASES / "made_up", "inv_2", "tie") / "tie.v").read_text()
     assert "specify" not in text
     assert text.split("\n", 2)[2] == (MODELS / "tie.v").read_text()
+
+
+def test_cells_without_logic_get_their_power_pins_and_no_specify_block(tmp_path, capsys):
+    out = written(tmp_path, capsys, CASES / "made_up", "inv_2", *WITHOUT_LOGIC)
+    assert files(out) == sorted(Path(f"{name}.v") for name in ["inv_2", *WITHOUT_LOGIC])
+    for name in WITHOUT_LOGIC:
+        text = (out / f"{name}.v").read_text()
+        assert text.split("\n", 2)[2] == (MODELS / f"{name}.v").read_text()
+        assert "specify" not in text
+
+
+def simulate(tmp_path, netlist, views):
+    (tmp_path / "placed.v").write_text(netlist)
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    sources = [str(views / f"{name}.v") for name in ["inv_2", *WITHOUT_LOGIC]]
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "placed"), str(tmp_path / "placed.v"),
+                               *sources], capture_output=True, text=True, timeout=60)
+    if compiled.returncode or compiled.stderr:
+        return compiled.returncode or 1, compiled.stderr
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "placed")], capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("source", ["written", "committed"])
+def test_netlist_placing_the_cells_without_logic_simulates(tmp_path, capsys, source):
+    views = written(tmp_path, capsys, CASES / "made_up", "inv_2", *WITHOUT_LOGIC) if source == "written" else COMMITTED
+    code, output = simulate(tmp_path, PLACED, views)
+    assert code == 0, output
+    assert re.findall(r"^y (\S)$", output, re.M) == ["1", "0"]
+
+
+def test_netlist_tying_a_well_pin_that_tap_lacks_fails(tmp_path, capsys):
+    views = written(tmp_path, capsys, CASES / "made_up", "inv_2", *WITHOUT_LOGIC)
+    netlist = PLACED.replace("tap tap0 (.VPWR(vpwr), .VGND(vgnd));", "tap tap0 (.VPWR(vpwr), .VGND(vgnd), .VPB(vpwr));")
+    code, output = simulate(tmp_path, netlist, views)
+    assert code != 0
+    assert "VPB" in output and "tap0" in output
 
 
 @pytest.mark.parametrize("case, point", [("made_up", (3, 3)), ("made_up_5x5", (2, 2))])

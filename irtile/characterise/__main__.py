@@ -21,7 +21,7 @@ def main(argv=None):
     parser.add_argument("--step", default=session.LARGEST_STEP * 1e12, type=float, help="largest time step in ps")
     args = parser.parse_args(argv)
     try:
-        cells = [library.load_cell(name, args.extracted, args.models) for name in args.cells]
+        cells = [library.load_cell(name, args.extracted, args.models) for name in library.known(args.cells)]
         corners = library.corners()
         step = args.step * 1e-12
         jobs = [job for cell in cells for corner in corners for job in cell.jobs(corner, step)]

@@ -232,7 +232,8 @@ def _bench(name, inputs, outputs):
     lines += ["", "  initial", f"    for (count = 0; count < {2 ** len(inputs)}; count = count + 1) begin"]
     if inputs:
         lines.append(f"      {{{', '.join(pins[:len(inputs)])}}} = count;")
-    lines.append(f'      #1 $display("vector{" %b" * len(pins)}", {", ".join(pins)});')
+    shown = [f'"vector{" %b" * len(pins)}"', *pins]
+    lines.append(f"      #1 $display({', '.join(shown)});")
     lines += ["    end", "endmodule", ""]
     return "\n".join(lines)
 
@@ -303,7 +304,8 @@ def read(name, folder=CELLS_FOLDER):
     ports, directions, expressions = _declarations(path, name)
     inputs, outputs, supplies = (tuple(port for port in ports if directions[port] == kind)
                                  for kind in ("input", "output", "inout"))
-    if not outputs:
+    # a cell without logic, such as tap, has a model of its power pins alone
+    if inputs and not outputs:
         raise FunctionError(f"{path}: {name} declares no output")
     functions = {output: _liberty(_tree(text, VERILOG, inputs, where))
                  for output, (where, text) in expressions.items()}

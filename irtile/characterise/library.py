@@ -4,6 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
+from irtile.cells import CELLS
 from irtile.characterise import function, session
 from irtile.characterise.session import Operating, SessionError, Transient
 
@@ -88,6 +89,13 @@ class Cell:
                     found.append(Transient(self.netlist, corner, levels, transition.pin, transition.direction,
                                            transition.before, transition.after, slew, load, step))
         return found
+
+
+def known(names):
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise SessionError(f"unknown cell {unknown[0]}: irtile draws {', '.join(CELLS)}")
+    return names
 
 
 def load_cell(name, extracted, models):

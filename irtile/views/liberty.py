@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import json
 import math
 import sys
@@ -132,6 +133,12 @@ def leakage(reader, data, inputs):
             reader.fail(f"{key}.state", f"repeats the state {state!r}")
         seen.add(levels)
         states.append((dict(zip(inputs, levels)), reader.measured(entry, "value", f"{key}.value")))
+
+    # every input state once
+    every = list(itertools.product((0, 1), repeat=len(inputs)))
+    missing = [" ".join(f"{pin}={level}" for pin, level in zip(inputs, levels)) for levels in every if levels not in seen]
+    if missing:
+        reader.fail("leakage_nw", f"holds {len(seen)} of the {len(every)} input states and lacks {', '.join(missing)}")
     return states
 
 

@@ -1,0 +1,3 @@
+module decap_6 (VPWR, VGND, VPB, VNB);
+  inout VPWR, VGND, VPB, VNB;
+endmodule

@@ -1,0 +1,3 @@
+module tap (VPWR, VGND);
+  inout VPWR, VGND;
+endmodule

@@ -2,36 +2,38 @@
 
 irtile is a small standard-cell library for the SkyWater SKY130 process (the sky130A kit under `$PDK_ROOT`), drawn in Python with gdstk. Its purpose is an 8-bit ripple-carry adder macro whose slices are the full-bridge full adder of "High Performance Bridge Style Full Adder Structure", built beside a macro of 28-transistor mirror adders, so that the two can be compared after extraction.
 
+So far the library holds seven drawn cells, among them both adders. The two 8-bit macros, the tiler that builds them, the channel router and the routed block are not built yet. `signoff/pending` lists every part of the plan that is still open, and `make` prints it.
+
 ## Cells
 
 Every cell sits in one row of 3.33 um on sites of 0.48 um (`irtile_site`) and is tapless. Devices are `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8` with L = 0.15 um.
 
 | cell | function | width in sites | state |
 |---|---|---|---|
-| inv_2 | Y = !A | 3 | drawn |
-| tap | ties the n-well to VPWR and the substrate to VGND | 1 | drawn |
-| tie | HI = 1, LO = 0 | 3 | drawn |
-| fill_1 | none | 1 | drawn |
-| decap_6 | VPWR to VGND capacitance | 6 | drawn |
-| fa_fb_1 | S = A ^ B ^ CI, CO = maj(A, B, CI), full bridge, 24 transistors | 16 | drawn, not characterised |
-| fa_cfa_1 | as fa_fb_1, mirror adder, 28 transistors | 17 | drawn, not characterised |
+| inv_2 | Y = !A | 3 | drawn, DRC and LVS clean, characterised at tt and ss |
+| tap | ties the n-well to VPWR and the substrate to VGND | 1 | drawn, DRC and LVS clean, bench at tt and ss |
+| tie | HI = 1, LO = 0 | 3 | drawn, DRC and LVS clean, characterised at tt and ss |
+| fill_1 | none | 1 | drawn, DRC and LVS clean, bench at tt and ss |
+| decap_6 | VPWR to VGND capacitance | 6 | drawn, DRC and LVS clean, bench at tt and ss |
+| fa_fb_1 | S = A ^ B ^ CI, CO = maj(A, B, CI), full bridge, 24 transistors | 16 | drawn, DRC and LVS clean, characterised at tt and ss |
+| fa_cfa_1 | as fa_fb_1, mirror adder, 28 transistors | 17 | drawn, DRC and LVS clean, characterised at tt and ss |
 | fa_fb_2, fa_hb_1, buf_4 | adders and buffer | | not drawn yet |
 
-Each cell has a hand-written schematic `cells/NAME.spice`, which states the device sizes once, and a layout generator `irtile/cells/NAME.py`. Cells with logic also have a function model `cells/NAME.v` without delays. The row template is `irtile/template.py` and the design-rule table is `irtile/tech.py`.
+The states are those of `signoff run signoff/irtile.toml` on a clone of commit 7838619, where drc, lvs, logic, liberty, arcs and spec passed for every drawn cell that they apply to. The transistor counts are those that `python -m irtile.study.count fa_fb_1 fa_cfa_1` printed at the same commit, for the schematic and the extracted netlist alike.
+
+Each cell has a hand-written schematic `cells/NAME.spice`, which states the device sizes once, a function model `cells/NAME.v` without delays, and a layout generator `irtile/cells/NAME.py`. The models of tap, fill_1 and decap_6 declare only the power pins of their schematics, so that a netlist that places them can be read and simulated. The row template is `irtile/template.py` and the design-rule table is `irtile/tech.py`.
 
 ## Adders
 
-The adders are drawn by one module, `irtile/cells/adder.py`, from a table in each cell's generator. The table gives the diffusion strips with the net of every contact, the gate signal of every column, where each gate contact sits, and each route between two contacts, gate contacts or n to p straps, on a met1 track or an li1 lane. Device widths come from the schematic, and a device of the table that the schematic lacks stops the build. Every contact holds one licon at the rail end of its diffusion, which keeps li1 lanes free between the diffusions and the gate-contact row. The sizes of fa_fb_1 were chosen for the CI to CO path, as `doc/sizing.rst` records, and fa_cfa_1 takes the same widths gate for gate.
+The adders are drawn by one module, `irtile/cells/adder.py`, from a table in each cell's generator. The table gives the diffusion strips with the net of every contact, the gate signal of every column, where each gate contact sits, and each route between two contacts, gate contacts, n to p straps or pin access points, on a met1 track or an li1 lane. Device widths come from the schematic, and a device of the table that the schematic lacks stops the build. Every contact holds one licon at the rail end of its diffusion, which keeps li1 lanes free between the diffusions and the gate-contact row. A met1 route is a 0.14 um wire with a 0.23 um landing around each of its two mcons. The sizes of fa_fb_1 were chosen for the CI to CO path, as `doc/sizing.rst` records, and fa_cfa_1 takes the same widths gate for gate.
 
 | pin | site of fa_fb_1 | site of fa_cfa_1 | met1 track |
 |---|---|---|---|
 | CI | 0 | 0 | 4, the carry track |
-| A | 2 | 2 | 3 in fa_fb_1, 5 in fa_cfa_1 |
-| B | 7 | 7 | 4 in fa_fb_1, 6 in fa_cfa_1 |
+| A | 2 | 2 | 4 in fa_fb_1, 5 in fa_cfa_1 |
+| B | 7 | 11 | 5 |
 | S | 13 | 14 | 1 |
 | CO | 15 | 16 | 4, the carry track |
-
-A pin's access point leaves room for the platform's default mcon via, L1M1_PR of the sky130hs technology LEF, whose met1 runs 0.145 um along the track and 0.115 um across it, so cell met1 on the next track may pass a pin.
 
 | cell | sites | area (um2) |
 |---|---|---|
@@ -42,9 +44,15 @@ A pin's access point leaves room for the platform's default mcon via, L1M1_PR of
 
 The areas of fa_fb_1 and fa_cfa_1 are the figures `fa_fb_1.area_um2` and `fa_cfa_1.area_um2` that `signoff run signoff/irtile.toml` printed at commit 9714aa5, and the kit cells' are the sizes in the sky130hs platform's LEF and the kit's sky130_fd_sc_hd LEF. fa_fb_1 misses its aim of 15 sites by one, which the open item `plan:area:fa_fb_1` records.
 
+## Pin access
+
+The router reaches a pin from met2 through the platform's two default vias stacked on its access point, L1M1_PR and M1M2_PR of the sky130hs technology LEF. Every pin of every cell keeps room for both met1 landings, 0.29 um by 0.23 um and 0.32 um by 0.26 um, with m1.2 around them. Cell met1 of another net may pass the pin on the next track as a 0.14 um wire, but no mcon landing of it may lie beside the pin. Met1 of the pin's own net may run through the access point, where the landing merges with it, and the LEF then lists that met1 with the pin. The build refuses a cell that breaks this.
+
+`python -m irtile.access`, which `make` runs with the cells, draws a test cell for each pin of every drawn cell. The cell sits between two taps with L1M1_PR, M1M2_PR and a met2 wire from the access point to 0.48 um past the top edge, labelled with the pin's name. `signoff run signoff/access.toml` holds the 14 test cells to the kit's KLayout deck, Magic's rules and LVS against the cell's schematic with its wells on the rails.
+
 ## Tools
 
-The project needs Python 3.11 with `venv`, GNU Make, and the machine's tools Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA and Yosys, and the sign-off command `signoff`. `signoff run signoff/irtile.toml` judges the library; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which `make` prints.
+The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_ROOT/sky130A`, and the machine's tools Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA and Yosys, and the sign-off command `signoff`. `signoff run signoff/irtile.toml` judges the library; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which `make` prints.
 
 ## Use
 
@@ -56,9 +64,13 @@ The project needs Python 3.11 with `venv`, GNU Make, and the machine's tools Mag
 | `make lef` | builds the cells and copies their LEF into `lef/` |
 | `make regression` | runs the adders' transition regression and its fresh-session check, and writes `build/reports/transitions.md` |
 | `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md` and `reports/paper.md` |
-| `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a transient, and prints the ratio |
+| `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a run, and prints the ratio |
+
+Every target installs the Python dependencies before it runs any of the project's commands. A target that needs the kit first checks `PDK_ROOT`, and stops with one line before it builds anything if `PDK_ROOT` is unset or holds no `sky130A`.
 
 Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`. At commit 98e5540 on two cores, `.ci/run` took 411 s in all, of which pytest took 110 s, characterisation 217 s, the adder regression 22 s and `signoff run` 40 s.
+
+`make bench-char` runs serially on one core and prints a line every 10 runs of its second part. On a fresh clone of commit 7838619, pinned to one core with `taskset -c 7 make bench-char`, it took 774 s in all. Of that, one session took 7.3 s and one session a run 746.4 s, a ratio of 102.9.
 
 ## Views
 
@@ -88,7 +100,7 @@ The characteriser measures each cell on the netlist that `signoff extract` write
 | slew thresholds | 20 % and 80 % |
 | largest time step | 5 ps |
 
-An arc's delay at each point is that of the slowest side state of its sense, and its slew the largest. The sum output S of each adder has a positive-unate and a negative-unate arc from each input, since an input moves S the same way or the other way according to the other two. Its internal energy is the mean over side states of the energy drawn from the supply, less leakage and, for a rising output, the load's C V squared. An edge that moves two outputs gives each of them half of that energy. Pin capacitance is the charge from the input's source over the swing, at the middle slew and the smallest load, the largest over side states. Leakage is taken from an operating point at every input state. The Verilog view's delays are the tt tables' middle points.
+An arc's delay at each point is that of the slowest side state of its sense, and its slew the largest. The sum output S of each adder has a positive-unate and a negative-unate arc from each input, since an input moves S the same way or the other way according to the other two. Its internal energy is the mean over side states of the energy drawn from the supply, less leakage and, for a rising output, the load's C V squared. An edge that moves two outputs gives each of them half of that energy. Pin capacitance is the charge from the input's source over the swing, at the middle slew and the smallest load, the largest over side states. Leakage is taken from an operating point at every input state, and the Liberty writer refuses a results file that lacks the leakage of any input state or holds one twice. The Verilog view's delays are the tt tables' middle points.
 
 tap, fill_1 and decap_6 have no logic. Each has a bench in `benches/` whose spec rows in `signoff/irtile.limits.toml` bound its leakage and its capacitance between the rails, in place of the logic and arcs checks.
 
@@ -121,3 +133,7 @@ fa_fb_1 is slower than fa_cfa_1 on both edges at both corners, by 41 % to 76 %, 
 Two stretch rows of `signoff/irtile.limits.toml`, read from `benches/carry.sp`, print fa_fb_1's CI to CO delay over fa_cfa_1's for each edge at each corner and gate nothing.
 
 The design review and the test or run that covers each of its findings are in `doc/design_review.rst`.
+
+## Licence
+
+irtile is released under the Apache License 2.0, the licence of the SKY130 kit. Its text is in `LICENSE`.

@@ -7,7 +7,7 @@ import gdstk
 from irtile import schematic, tech
 from irtile import template as row
 from irtile.build import write
-from irtile.cells import CELLS, module
+from irtile.cells import CELLS, module, unknown
 from irtile.primitives import VIA_STACK, DrawError
 from irtile.tech import layer, snap
 
@@ -108,9 +108,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         tech.check_kit()
-        unknown = [name for name in args.cells if name not in CELLS]
-        if unknown:
-            raise AccessError(f"unknown cell {unknown[0]}: irtile draws {', '.join(CELLS)}")
+        problem = unknown(args.cells)
+        if problem:
+            raise AccessError(problem)
         found = views(args.cells, args.schematics)
         write(found, args.out)
     except (tech.TechError, schematic.SchematicError, DrawError, AccessError, OSError) as error:

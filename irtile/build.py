@@ -6,7 +6,7 @@ import gdstk
 
 from irtile import schematic, tech
 from irtile import template as row
-from irtile.cells import CELLS, module
+from irtile.cells import CELLS, module, unknown
 from irtile.primitives import DrawError
 from irtile.views import lef
 
@@ -57,9 +57,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         tech.check_kit()
-        unknown = [name for name in args.cells if name not in CELLS]
-        if unknown:
-            raise DrawError(f"unknown cell {unknown[0]}: irtile draws {', '.join(CELLS)}")
+        problem = unknown(args.cells)
+        if problem:
+            raise DrawError(problem)
         write(draw(args.cells, args.schematics), args.out)
     except (tech.TechError, schematic.SchematicError, DrawError, lef.LefError, OSError) as error:
         print(f"irtile.build: {error}", file=sys.stderr)

@@ -14,3 +14,9 @@ CELLS = {
 
 def module(name):
     return importlib.import_module(f"irtile.cells.{name}")
+
+
+def unknown(names):
+    """The complaint about the first name that is no drawn cell, or None."""
+    found = [name for name in names if name not in CELLS]
+    return f"unknown cell {found[0]}: irtile draws {', '.join(CELLS)}" if found else None

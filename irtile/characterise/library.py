@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from irtile.cells import CELLS
+from irtile.cells import unknown
 from irtile.characterise import function, session
 from irtile.characterise.session import Operating, SessionError, Transient
 
@@ -92,9 +92,9 @@ class Cell:
 
 
 def known(names):
-    unknown = [name for name in names if name not in CELLS]
-    if unknown:
-        raise SessionError(f"unknown cell {unknown[0]}: irtile draws {', '.join(CELLS)}")
+    problem = unknown(names)
+    if problem:
+        raise SessionError(problem)
     return names
 
 

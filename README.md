@@ -19,7 +19,7 @@ Every cell sits in one row of 3.33 um on sites of 0.48 um (`irtile_site`) and is
 | fa_cfa_1 | as fa_fb_1, mirror adder, 28 transistors | 17 | drawn, DRC and LVS clean, characterised at tt and ss |
 | fa_fb_2, fa_hb_1, buf_4 | adders and buffer | | not drawn yet |
 
-The states are those of `signoff run signoff/irtile.toml` on a clone of commit 7838619, where drc, lvs, logic, liberty, arcs and spec passed for every drawn cell that they apply to. The transistor counts are those that `python -m irtile.study.count fa_fb_1 fa_cfa_1` printed at the same commit, for the schematic and the extracted netlist alike.
+The states are those of `signoff run signoff/irtile.toml` in `.ci/run` on a clone of commit 10ed4c6, where drc, lvs, logic, liberty, arcs and spec passed for every drawn cell that they apply to. The transistor counts are those that `python -m irtile.study.count fa_fb_1 fa_cfa_1` printed at commit 7838619, for the schematic and the extracted netlist alike, and no device of either adder has changed since.
 
 Each cell has a hand-written schematic `cells/NAME.spice`, which states the device sizes once, a function model `cells/NAME.v` without delays, and a layout generator `irtile/cells/NAME.py`. The models of tap, fill_1 and decap_6 declare only the power pins of their schematics, so that a netlist that places them can be read and simulated. The row template is `irtile/template.py` and the design-rule table is `irtile/tech.py`.
 
@@ -68,7 +68,7 @@ The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_RO
 
 Every target installs the Python dependencies before it runs any of the project's commands. A target that needs the kit first checks `PDK_ROOT`, and stops with one line before it builds anything if `PDK_ROOT` is unset or holds no `sky130A`.
 
-Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`. At commit 98e5540 on two cores, `.ci/run` took 411 s in all, of which pytest took 110 s, characterisation 217 s, the adder regression 22 s and `signoff run` 40 s.
+Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`. At commit 10ed4c6 on a clean clone pinned to two cores, `.ci/run` took 558 s after its installs, of which pytest took 164 s, characterisation 245 s, the adder regression 33 s and `signoff run` of both configurations 83 s.
 
 `make bench-char` runs serially on one core and prints a line every 10 runs of its second part. On a fresh clone of commit 7838619, pinned to one core with `taskset -c 7 make bench-char`, it took 774 s in all. Of that, one session took 7.3 s and one session a run 746.4 s, a ratio of 102.9.
 
@@ -131,6 +131,8 @@ The carry table below comes from `make study` at commit 9702188, on the extracte
 fa_fb_1 is slower than fa_cfa_1 on both edges at both corners, by 41 % to 76 %, because its CI passes three devices in series where the mirror's passes two. Against the kit's fa_1 it is slower on the rising edge and faster on the falling edge, and its slower edge is the faster of the two cells' slower edges at both corners.
 
 Two stretch rows of `signoff/irtile.limits.toml`, read from `benches/carry.sp`, print fa_fb_1's CI to CO delay over fa_cfa_1's for each edge at each corner and gate nothing.
+
+The adders' met1 routes were narrowed and partly moved at commit 31bedb5 for pin access, and `make study` has not been run since. The two stretch rows moved by less than 0.3 % between the CI runs at commits 7838619 and 10ed4c6, and the tt Liberty's CI to CO delays at 40 ps and 2 fF fell by about 1 % in both adders.
 
 The design review and the test or run that covers each of its findings are in `doc/design_review.rst`.
 

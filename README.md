@@ -132,7 +132,7 @@ fa_fb_1 is slower than fa_cfa_1 on both edges at both corners, by 41 % to 76 %, 
 
 Two stretch rows of `signoff/irtile.limits.toml`, read from `benches/carry.sp`, print fa_fb_1's CI to CO delay over fa_cfa_1's for each edge at each corner and gate nothing.
 
-The adders' met1 routes were narrowed and partly moved at commit 31bedb5 for pin access, and `make study` has not been run since. The two stretch rows moved by less than 0.3 % between the CI runs at commits 7838619 and 10ed4c6, and the tt Liberty's CI to CO delays at 40 ps and 2 fF fell by about 1 % in both adders.
+The adders' met1 routes were narrowed and partly moved at commit 31bedb5 for pin access, and `make study` has not been run since. The two stretch rows moved by less than 0.3 % between `make` at commit 7838619 and `.ci/run` at commit 10ed4c6, and the tt Liberty's CI to CO delays at 40 ps and 2 fF fell by about 1 % in both adders.
 
 The design review and the test or run that covers each of its findings are in `doc/design_review.rst`.
 

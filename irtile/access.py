@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import gdstk
 from irtile import schematic, tech
 from irtile import template as row
 from irtile.build import write
-from irtile.cells import CELLS, module, unknown
+from irtile.cells import module, parser, unknown
 from irtile.primitives import VIA_STACK, DrawError
 from irtile.tech import layer, snap
 
@@ -101,11 +100,7 @@ def views(names, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m irtile.access")
-    parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells whose pins get a test cell (default: all)")
-    parser.add_argument("--out", default="build/access", type=Path)
-    parser.add_argument("--schematics", default=schematic.CELLS, type=Path)
-    args = parser.parse_args(argv)
+    args = parser("python -m irtile.access", "build/access", "cells whose pins get a test cell").parse_args(argv)
     try:
         tech.check_kit()
         problem = unknown(args.cells)

@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import gdstk
 
 from irtile import schematic, tech
 from irtile import template as row
-from irtile.cells import CELLS, module, unknown
+from irtile.cells import CELLS, module, parser, unknown
 from irtile.primitives import DrawError
 from irtile.views import lef
 
@@ -50,11 +49,7 @@ def write(views, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m irtile.build")
-    parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells to build (default: all)")
-    parser.add_argument("--out", default="build", type=Path)
-    parser.add_argument("--schematics", default=schematic.CELLS, type=Path)
-    args = parser.parse_args(argv)
+    args = parser("python -m irtile.build", "build", "cells to build").parse_args(argv)
     try:
         tech.check_kit()
         problem = unknown(args.cells)

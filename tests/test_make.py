@@ -82,20 +82,23 @@ def test_readme_target_extracts_before_it_simulates(tmp_path, kit, target):
     assert simulations_before_extraction(fresh(tmp_path), target, kit) == []
 
 
-def test_simulation_before_extraction_is_caught(tmp_path, kit):
+def broken(tmp_path, rule, replacement):
+    """A fresh copy whose Makefile has one rule line replaced."""
     folder = fresh(tmp_path)
     text = (folder / "Makefile").read_text()
-    assert "\nregression: kit deps extract\n" in text
-    (folder / "Makefile").write_text(text.replace("\nregression: kit deps extract\n", "\nregression: kit deps\n"))
+    assert f"\n{rule}\n" in text
+    (folder / "Makefile").write_text(text.replace(f"\n{rule}\n", f"\n{replacement}\n"))
+    return folder
+
+
+def test_simulation_before_extraction_is_caught(tmp_path, kit):
+    folder = broken(tmp_path, "regression: kit deps extract", "regression: kit deps")
     found = simulations_before_extraction(folder, "regression", kit)
     assert len(found) == 1 and re.search(rf"{PYTHON} -m irtile\.characterise\.regression\b", found[0])
 
 
 def test_target_without_the_dependencies_is_caught(tmp_path, kit):
-    folder = fresh(tmp_path)
-    text = (folder / "Makefile").read_text()
-    assert "\ncells: deps\n" in text
-    (folder / "Makefile").write_text(text.replace("\ncells: deps\n", "\ncells:\n"))
+    folder = broken(tmp_path, "cells: deps", "cells:")
     found = uses_before_install(folder, "lef", kit)
     assert len(found) == 1 and re.search(rf"{PYTHON} -m irtile\.build\b", found[0])
 

@@ -1,4 +1,8 @@
+import argparse
 import importlib
+from pathlib import Path
+
+from irtile import schematic
 
 # cell name: its LEF class
 CELLS = {
@@ -20,3 +24,12 @@ def unknown(names):
     """The complaint about the first name that is no drawn cell, or None."""
     found = [name for name in names if name not in CELLS]
     return f"unknown cell {found[0]}: irtile draws {', '.join(CELLS)}" if found else None
+
+
+def parser(prog, out, purpose):
+    """The command line of a command that takes cell names, an output folder and a schematics folder."""
+    found = argparse.ArgumentParser(prog=prog)
+    found.add_argument("cells", nargs="*", default=list(CELLS), help=f"{purpose} (default: all)")
+    found.add_argument("--out", default=out, type=Path)
+    found.add_argument("--schematics", default=schematic.CELLS, type=Path)
+    return found

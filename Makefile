@@ -3,7 +3,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 LIBRARY := signoff/irtile.toml
-CONFIGS := $(LIBRARY) signoff/access.toml
+CONFIGS := $(LIBRARY) signoff/access.toml signoff/channels.toml
+CHANNELS := $(wildcard tests/cases/channels/*.channel)
 
 # each stage prints its own wall time
 define timed
@@ -13,9 +14,9 @@ endef
 
 DRAWN = $$($(PY) -c "from irtile.cells import CELLS; print(*CELLS)")
 
-.PHONY: all kit deps cells lef extract characterise timing regression views study signoff pending test bench-char clean
+.PHONY: all kit deps cells channels lef extract characterise timing regression views study signoff pending test bench-char bench-router clean
 
-all: kit deps cells extract characterise timing regression signoff pending
+all: kit deps cells channels extract characterise timing regression signoff pending
 
 # Extraction, characterisation and the tests need the kit, so a missing kit stops the run before anything is built.
 kit:
@@ -34,6 +35,9 @@ deps:
 
 cells: deps
 	$(call timed,cells and LEF,$(PY) -m irtile.build && $(PY) -m irtile.access)
+
+channels: deps
+	$(call timed,test channels,$(PY) -m irtile.router.frame $(CHANNELS))
 
 extract: kit cells
 	$(call timed,signoff extract,$(SIGNOFF) extract $(LIBRARY) $(DRAWN))
@@ -77,6 +81,10 @@ test: kit deps
 # one session against a model load for every transient, both serial
 bench-char: kit deps extract
 	$(PY) -m irtile.characterise.benchmark inv_2
+
+# random channels of 100, 1,000 and 10,000 columns
+bench-router: deps
+	$(PY) -m irtile.router.benchmark
 
 clean:
 	rm -rf build

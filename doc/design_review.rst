@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found and one case that a random fault draw found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, and two cases that the router's test channels found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -18,11 +18,11 @@ This table lists the findings of the design review of the architecture in the re
    * - When a column has one net on top and another below, the router puts the second net on the next track, and the via landings of the two nets break m1.2 and m2.2.
      - Serious
      - A subnet keeps one empty track below every predecessor with which it shares a column. A test channel with such a column must pass both decks.
-     - The router and its test channels are not written yet. The pending rows ``plan:router:channel_router`` and ``plan:router:channels`` hold them.
+     - ``irtile/router/route.py`` places a trunk two tracks below each predecessor. ``tests/test_router.py`` holds a successor two tracks below, never one, and measures the via1 landings of every constrained column of every test channel against m1.2 and m2.2. ``signoff run signoff/channels.toml`` passes drc of the constrained, cycle2, cycle3 and dense channels, each of which holds constrained columns.
    * - A column with the same net on top and bottom adds an edge from the net to itself, which the router takes for a cycle that no dogleg can break.
      - Serious
      - Such a column adds no edge and is drawn as one met2 wire through the channel. A test channel holds such a column.
-     - The router and its test channels are not written yet. The pending rows ``plan:router:channel_router`` and ``plan:router:channels`` hold them.
+     - ``tests/test_router.py`` gives such a column and finds no edge, and finds the net's met2 running from one pin to the other. The straight test channel holds two such columns and passes drc and lvs in ``signoff run signoff/channels.toml``.
    * - Top-edge pins in bus order placed on slice-pin columns make cycles of two-pin nets in the macro's channel. Doglegs at pin columns cannot break them, so no macro is built.
      - Serious
      - The tiler puts top-edge pins only on columns that hold no slice pin, so the macro's channel has no vertical constraint.
@@ -34,7 +34,7 @@ This table lists the findings of the design review of the architecture in the re
    * - The channel that no dogleg can break has no layout, so listing it for sign-off makes the run fail on a missing GDS.
      - Minor
      - Only routable channels are listed for sign-off. The unbreakable channel is a pytest case that expects the router's error with the nets and columns named.
-     - The test channels are not written yet. The pending row ``plan:router:channels`` holds them.
+     - ``signoff/channels.toml`` lists the five routable test channels. ``tests/test_router.py`` routes ``tests/cases/channels/unroutable/cycle_two_pin.channel`` and expects the error with nets a and b and columns 2 and 8, and holds that the router's command then writes nothing.
    * - A macro whose first carry-in is tied low and also brought out as a CI pin shorts that pin to the tie cell's LO, and the ripple bench cannot drive it.
      - Minor
      - rca8_fb and rca8_cfa keep CI as a pin. rca8_fb_ci0 ties it low through the tie cell and has no CI pin.
@@ -91,5 +91,13 @@ This table lists the findings of the design review of the architecture in the re
      - Serious
      - The Liberty writer refuses a cell whose results lack any of its input states or hold one twice, and names the results file and each missing state.
      - ``tests/test_liberty.py`` gives the writer an adder's results without the state A = 1, B = 0, CI = 1, drops each of the eight states in turn, and drops either state of inv_2, and each must fail. A full set of states passes.
+   * - The constrained left-edge rule fills the first track in order of left edge, so a long trunk can take it ahead of a short one that heads a chain of constraints. The dense test channel, which has no vertical cycle, takes 9 tracks against its density of 7 with no track left empty.
+     - Minor
+     - None yet. The plan names the rule, and a different order of placement has not been tried.
+     - The pending row ``plan:router:dense_tracks`` and the expected failure in ``tests/test_router.py``.
+   * - The dense channel's generator let a driver take the input of its own inv_2 as a load, which tied three inverters' input to their output.
+     - Minor
+     - A driver's loads are drawn from the inputs of other inv_2 cells.
+     - ``tests/test_router.py`` finds no net of the dense channel on both pins of one inverter.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

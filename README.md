@@ -2,7 +2,7 @@
 
 irtile is a small standard-cell library for the SkyWater SKY130 process (the sky130A kit under `$PDK_ROOT`), drawn in Python with gdstk. Its purpose is an 8-bit ripple-carry adder macro whose slices are the full-bridge full adder of "High Performance Bridge Style Full Adder Structure", built beside a macro of 28-transistor mirror adders, so that the two can be compared after extraction.
 
-So far the library holds seven drawn cells, among them both adders. The two 8-bit macros, the tiler that builds them, the channel router and the routed block are not built yet. `signoff/pending` lists every part of the plan that is still open, and `make` prints it.
+So far the library holds seven drawn cells, among them both adders, and the channel router that will wire the macros' pins. The two 8-bit macros, the tiler that builds them and the routed block are not built yet. `signoff/pending` lists every part of the plan that is still open, and `make` prints it.
 
 ## Cells
 
@@ -50,6 +50,45 @@ The router reaches a pin from met2 through the platform's two default vias stack
 
 `python -m irtile.access`, which `make` runs with the cells, draws a test cell for each pin of every drawn cell. The cell sits between two taps with L1M1_PR, M1M2_PR and a met2 wire from the access point to 0.48 um past the top edge, labelled with the pin's name. `signoff run signoff/access.toml` holds the 14 test cells to the kit's KLayout deck, Magic's rules and LVS against the cell's schematic with its wells on the rails.
 
+## Channel router
+
+`irtile/router/` routes a two-sided channel between two rows of the template. Its input is a list of columns on the 0.48 um li1 and met2 pitch, with the net of the pin above and of the pin below each column. Trunks are met1 on the 0.37 um tracks of the platform's grid, branches are met2 on the columns, and each branch ends on an li1 pin through the same via stack as the pin access test cells. The router writes the channel's GDS and its connection list, and prints a report line for each channel.
+
+| step | rule |
+|---|---|
+| span | a net's trunk runs from its leftmost to its rightmost pin column |
+| constraint graph | a networkx DiGraph with an edge from the top net to the bottom net of each column that holds two different nets |
+| same-net column | adds no edge, and is one met2 wire from the top pin to the bottom pin |
+| cycles | broken by doglegs, each splitting a net at one of its own pin columns into two trunks joined by that pin's branch |
+| unbreakable cycle | reported with its nets and columns, and nothing is written |
+| tracks | assigned top down by the constrained left-edge rule |
+| one track | two trunks keep one column or more between one's right end and the next one's left end |
+| predecessor | a trunk lies at least two tracks below every predecessor, since both end in via1 landings in the column they share |
+
+Two via1 landings of different nets on neighbouring tracks in one column would leave 0.11 um of met1 and 0.05 um of met2, under the 0.14 um of m1.2 and m2.2. The second rule therefore leaves a track between them in that column, and another trunk may still use that track. A track that ends up with no trunk at all is reported as an empty track. The outermost tracks lie 0.555 um inside the channel's edges, on the platform's grid and clear of the rows' rails, so a channel of T tracks is (T + 2) times 0.37 um high.
+
+A channel file holds one `columns N` line and then one line a pin, `top COLUMN NET` or `bottom COLUMN NET`, with columns counted from 0. The router refuses a garbled line, a pin beyond the last column, a second pin on one side of a column and a net with one pin.
+
+| command | does |
+|---|---|
+| `python -m irtile.router FILE ... --out DIR` | routes each channel, with its pins at the template's pin height in the rows on either side, and writes `NAME.gds` and the connection list `NAME.txt` |
+| `python -m irtile.router.generate` | writes the test channels into `tests/cases/channels/`, where they are committed |
+
+### Test channels
+
+Each routable test channel sits between a row of inv_2 cells below and a flipped row of inv_2 cells above, with taps at both ends and at the template's spacing. The top row starts one site later, so that a column holds an inv_2 output below and an input above. Every channel net has one inv_2 output as its driver. The frame joins the two rows' n-wells and psdm across the channel, joins their VGND rails with a met2 strap over the left taps and their VPWR rails over the right taps, and labels each net at its driver. Unused inv_2 pins are ports of their own. The framed cell's schematic is written from the connection list, never from the layout, and `signoff run signoff/channels.toml` holds every framed channel to the kit's KLayout deck, Magic's rules and netgen LVS.
+
+| channel | holds |
+|---|---|
+| straight | two nets that each go straight up their own column, and a trunk that crosses one of them |
+| constrained | a chain of two vertical constraints |
+| cycle2 | a cycle of two nets, broken by a dogleg |
+| cycle3 | a cycle of three nets, broken by a dogleg |
+| dense | 64 columns of random nets, each of one inv_2 output and one to three inputs of other inv_2 cells within 20 columns of it, seed 1 |
+| unroutable/cycle_two_pin | two crossing two-pin nets, whose cycle no dogleg can break; pytest expects the router's error, and it is not framed |
+
+The fault `router_shared_track` of `signoff/channels.toml` lets every ready trunk take the current track, whatever its span. The faults check expects lvs of the dense channel to fail.
+
 ## Tools
 
 The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_ROOT/sky130A`, and the machine's tools Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA and Yosys, and the sign-off command `signoff`. `signoff run signoff/irtile.toml` judges the library; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which `make` prints.
@@ -65,6 +104,8 @@ The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_RO
 | `make regression` | runs the adders' transition regression and its fresh-session check, and writes `build/reports/transitions.md` |
 | `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md` and `reports/paper.md` |
 | `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a run, and prints the ratio |
+| `make channels` | frames and routes the router's test channels into `build/channels/` |
+| `make bench-router` | times the router on random channels of 100, 1,000 and 10,000 columns, and prints the ratios |
 
 Every target installs the Python dependencies before it runs any of the project's commands. A target that needs the kit first checks `PDK_ROOT`, and stops with one line before it builds anything if `PDK_ROOT` is unset or holds no `sky130A`.
 
@@ -81,6 +122,7 @@ Each stage prints its wall time. `.ci/run` installs what it needs and runs `make
 | schematic | written by hand | `cells/NAME.spice` |
 | function model | written by hand | `cells/NAME.v` |
 | extracted netlist | `signoff extract`, into `build/extracted/` | no |
+| test channel GDS, schematic and connection list | `python -m irtile.router.frame`, into `build/channels/` | no; the channel files are committed in `tests/cases/channels/` |
 | Liberty | `python -m irtile.characterise` and `python -m irtile.views.liberty`, into `build/lib/` | `lib/`, by `make views` |
 | Verilog | `python -m irtile.views.verilog`, the function model with a specify block from the tt Liberty, into `build/verilog/` | `verilog/`, by `make views` |
 

@@ -1,13 +1,12 @@
-import argparse
 import sys
 from pathlib import Path
 
 import gdstk
 
 from irtile import template as row
-from irtile.build import write
 from irtile.router import draw
-from irtile.router.channel import ChannelError, read
+from irtile.router.channel import read
+from irtile.router.command import run
 from irtile.router.route import route
 from irtile.tech import snap
 
@@ -26,22 +25,7 @@ def views(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m irtile.router")
-    parser.add_argument("channels", nargs="+", type=Path, help="channel files")
-    parser.add_argument("--out", default=Path("build/router"), type=Path)
-    args = parser.parse_args(argv)
-    found, reports = {}, []
-    try:
-        for path in args.channels:
-            one, report = views(path)
-            found.update(one)
-            reports.append(report)
-        write(found, args.out)
-    except (ChannelError, OSError) as error:
-        print(f"irtile.router: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(reports))
-    return 0
+    return run("python -m irtile.router", Path("build/router"), views, argv)
 
 
 if __name__ == "__main__":

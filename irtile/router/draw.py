@@ -3,8 +3,9 @@ import math
 import gdstk
 
 from irtile import template as row
+from irtile.access import centred, rect
 from irtile.primitives import M1M2_MET1, M1M2_MET2, VIA_STACK
-from irtile.tech import layer, rule, snap
+from irtile.tech import rule, snap
 
 # The outermost tracks lie this far inside the channel's edges, on the platform's met1 grid, where a trunk's via1
 # landing keeps m1.2 from a rail that reaches half its width into the channel.
@@ -25,26 +26,16 @@ def track_y(routing, track):
     return snap(height(routing.tracks) - EDGE - track * row.MET1_PITCH)
 
 
-def _rect(cell, name, x0, y0, x1, y1):
-    number, datatype = layer(name)
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-
-
-def _centred(cell, name, x, y, half_x, half_y):
-    _rect(cell, name, x - half_x, y - half_y, x + half_x, y + half_y)
-
-
-def _via1(cell, x, y):
-    _centred(cell, "met1", x, y, *M1M2_MET1)
-    _centred(cell, "via", x, y, rule("via.1a") / 2, rule("via.1a") / 2)
-    _centred(cell, "met2", x, y, *M1M2_MET2)
+def via1(cell, x, y):
+    """M1M2_PR of the platform's technology LEF."""
+    centred(cell, "met1", x, y, *M1M2_MET1)
+    centred(cell, "via", x, y, rule("via.1a") / 2, rule("via.1a") / 2)
+    centred(cell, "met2", x, y, *M1M2_MET2)
 
 
 def _stack(cell, x, y):
     for name, (half_x, half_y) in VIA_STACK:
-        _centred(cell, name, x, y, half_x, half_y)
+        centred(cell, name, x, y, half_x, half_y)
 
 
 def channel_cell(routing, name, bottom_pin_y, top_pin_y):
@@ -60,9 +51,9 @@ def channel_cell(routing, name, bottom_pin_y, top_pin_y):
     # trunks and their via1 junctions
     for subnet, track in sorted(routing.track.items()):
         y = track_y(routing, track)
-        _rect(cell, "met1", column_x(subnet.left), y - wire, column_x(subnet.right), y + wire)
+        rect(cell, "met1", column_x(subnet.left), y - wire, column_x(subnet.right), y + wire)
         for column in subnet.columns:
-            _via1(cell, column_x(column), y)
+            via1(cell, column_x(column), y)
 
     # branches from each pin to the farthest track of its net in that column
     # A net with no track at a column lies in that column alone, and one wire joins its two pins.
@@ -73,12 +64,12 @@ def channel_cell(routing, name, bottom_pin_y, top_pin_y):
         if upper is not None:
             tracks = routing.tracks_at(upper, column)
             end = track_y(routing, tracks[-1]) if tracks else bottom_pin_y
-            _rect(cell, "met2", x - branch, top_pin_y, x + branch, end)
+            rect(cell, "met2", x - branch, top_pin_y, x + branch, end)
             _stack(cell, x, top_pin_y)
         if lower is not None:
             tracks = routing.tracks_at(lower, column)
             if tracks:
-                _rect(cell, "met2", x - branch, bottom_pin_y, x + branch, track_y(routing, tracks[0]))
+                rect(cell, "met2", x - branch, bottom_pin_y, x + branch, track_y(routing, tracks[0]))
             _stack(cell, x, bottom_pin_y)
     return cell
 

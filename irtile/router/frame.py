@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -6,12 +5,12 @@ import gdstk
 
 from irtile import schematic, tech
 from irtile import template as row
-from irtile.access import cell_pins
-from irtile.build import write
+from irtile.access import cell_pins, rect
 from irtile.cells import module
-from irtile.primitives import M1M2_MET1, M1M2_MET2, DrawError
+from irtile.primitives import DrawError
 from irtile.router import draw
 from irtile.router.channel import ChannelError, read
+from irtile.router.command import run
 from irtile.router.route import route
 from irtile.tech import layer, rule, snap
 
@@ -113,19 +112,12 @@ def _label(cell, name, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
 
 
-def _rect(cell, name, x0, y0, x1, y1):
-    number, datatype = layer(name)
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
-
-
 def _strap(cell, x, y0, y1, rails):
     """A met2 strap between two rails of one supply, with a via1 on each."""
     half = rule("m2.1") / 2
-    _rect(cell, "met2", x - half, y0, x + half, y1)
+    rect(cell, "met2", x - half, y0, x + half, y1)
     for y in rails:
-        _rect(cell, "via", x - rule("via.1a") / 2, y - rule("via.1a") / 2, x + rule("via.1a") / 2, y + rule("via.1a") / 2)
-        _rect(cell, "met2", x - M1M2_MET2[0], y - M1M2_MET2[1], x + M1M2_MET2[0], y + M1M2_MET2[1])
-        _rect(cell, "met1", x - M1M2_MET1[0], y - M1M2_MET1[1], x + M1M2_MET1[0], y + M1M2_MET1[1])
+        draw.via1(cell, x, y)
 
 
 def framed(channel, routing, title):
@@ -153,8 +145,8 @@ def framed(channel, routing, title):
 
     # The n-well and psdm of the two rows are joined across the channel, since a short channel leaves them
     # closer than nwell.2a and psdm.2.
-    _rect(top, "nwell", -row.NWELL_SIDE_OVERHANG, lower, width + row.NWELL_SIDE_OVERHANG, upper)
-    _rect(top, "psdm", 0, lower, width, upper)
+    rect(top, "nwell", -row.NWELL_SIDE_OVERHANG, lower, width + row.NWELL_SIDE_OVERHANG, upper)
+    rect(top, "psdm", 0, lower, width, upper)
 
     # supplies of the two rows, joined over the end taps
     _strap(top, draw.column_x(0), 0, snap(upper + row.ROW_HEIGHT), (0, snap(upper + row.ROW_HEIGHT)))
@@ -181,6 +173,7 @@ def framed(channel, routing, title):
 
 def build(path):
     """{relative path: view} of one framed test channel, and the router's report."""
+    tech.check_kit()
     channel = read(path)
     check(channel)
     routing = route(channel)
@@ -192,23 +185,8 @@ def build(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m irtile.router.frame")
-    parser.add_argument("channels", nargs="+", type=Path, help="channel files to route between two rows of inv_2")
-    parser.add_argument("--out", default=Path("build/channels"), type=Path)
-    args = parser.parse_args(argv)
-    views, reports = {}, []
-    try:
-        tech.check_kit()
-        for path in args.channels:
-            found, report = build(path)
-            views.update(found)
-            reports.append(report)
-        write(views, args.out)
-    except (tech.TechError, schematic.SchematicError, DrawError, ChannelError, OSError) as error:
-        print(f"irtile.router.frame: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(reports))
-    return 0
+    return run("python -m irtile.router.frame", Path("build/channels"), build, argv,
+               (tech.TechError, schematic.SchematicError, DrawError))
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ The router reaches a pin from met2 through the platform's two default vias stack
 | one track | two trunks keep one column or more between one's right end and the next one's left end |
 | predecessor | a trunk lies at least two tracks below every predecessor, since both end in via1 landings in the column they share |
 
-Two via1 landings of different nets on neighbouring tracks in one column would leave 0.11 um of met1 and 0.05 um of met2, under the 0.14 um of m1.2 and m2.2. The second rule therefore leaves a track between them in that column, and another trunk may still use that track. A track that ends up with no trunk at all is reported as an empty track. The outermost tracks lie 0.555 um inside the channel's edges, on the platform's grid and clear of the rows' rails, so a channel of T tracks is (T + 2) times 0.37 um high.
+Two via1 landings of different nets on neighbouring tracks in one column would leave 0.11 um of met1 and 0.05 um of met2, under the 0.14 um of m1.2 and m2.2. The predecessor rule therefore leaves a track between them in that column, and another trunk may still use that track. A track that ends up with no trunk at all is reported as an empty track. The outermost tracks lie 0.555 um inside the channel's edges, on the platform's grid and clear of the rows' rails, so a channel of T tracks is (T + 2) times 0.37 um high.
 
 A channel file holds one `columns N` line and then one line a pin, `top COLUMN NET` or `bottom COLUMN NET`, with columns counted from 0. The router refuses a garbled line, a pin beyond the last column, a second pin on one side of a column and a net with one pin.
 
@@ -78,16 +78,29 @@ A channel file holds one `columns N` line and then one line a pin, `top COLUMN N
 
 Each routable test channel sits between a row of inv_2 cells below and a flipped row of inv_2 cells above, with taps at both ends and at the template's spacing. The top row starts one site later, so that a column holds an inv_2 output below and an input above. Every channel net has one inv_2 output as its driver. The frame joins the two rows' n-wells and psdm across the channel, joins their VGND rails with a met2 strap over the left taps and their VPWR rails over the right taps, and labels each net at its driver. Unused inv_2 pins are ports of their own. The framed cell's schematic is written from the connection list, never from the layout, and `signoff run signoff/channels.toml` holds every framed channel to the kit's KLayout deck, Magic's rules and netgen LVS.
 
-| channel | holds |
-|---|---|
-| straight | two nets that each go straight up their own column, and a trunk that crosses one of them |
-| constrained | a chain of two vertical constraints |
-| cycle2 | a cycle of two nets, broken by a dogleg |
-| cycle3 | a cycle of three nets, broken by a dogleg |
-| dense | 64 columns of random nets, each of one inv_2 output and one to three inputs of other inv_2 cells within 20 columns of it, seed 1 |
-| unroutable/cycle_two_pin | two crossing two-pin nets, whose cycle no dogleg can break; pytest expects the router's error, and it is not framed |
+| channel | holds | columns | density | tracks | empty tracks | doglegs |
+|---|---|---|---|---|---|---|
+| straight | two nets that each go straight up their own column, and a trunk that crosses one of them | 12 | 1 | 1 | 0 | 0 |
+| constrained | a chain of two vertical constraints | 14 | 3 | 5 | 2 | 0 |
+| cycle2 | a cycle of two nets, broken by a dogleg | 12 | 2 | 5 | 2 | a at column 4 |
+| cycle3 | a cycle of three nets, broken by a dogleg | 12 | 3 | 7 | 3 | a at column 4 |
+| dense | random nets, each of one inv_2 output and one to three inputs of other inv_2 cells within 20 columns of it, seed 1 | 64 | 7 | 9 | 0 | 0 |
+
+The figures are those that `make channels` printed at commit 8464ceb. The channels without a dogleg should use as many tracks as their density, apart from empty tracks. The dense channel misses that by two tracks, because the left-edge order puts a long trunk on the first track ahead of a short one that heads a constraint chain of three nets, and the open item `plan:router:dense_tracks` records it. The file `unroutable/cycle_two_pin.channel` holds two crossing two-pin nets, whose cycle no dogleg can break. It is not framed, and pytest expects the router's error naming both nets and both columns.
 
 The fault `router_shared_track` of `signoff/channels.toml` lets every ready trunk take the current track, whatever its span. The faults check expects lvs of the dense channel to fail.
+
+### Benchmark
+
+`make bench-router` routes and draws random channels of the dense channel's kind at 100, 1,000 and 10,000 columns, five times each, and prints the median times. Where a channel holds a cycle that no dogleg can break, it first removes the bottom pin of the cycle's first column, and says how many it removed. The chain bound is the fewest tracks that the longest path of the constraint graph needs, two tracks a step. On commit 8464ceb, pinned to one core with `taskset -c 4 make bench-router`, it printed:
+
+| columns | nets | density | chain bound | tracks | empty tracks | doglegs | pins removed | route (s) | draw (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 100 | 28 | 8 | 9 | 10 | 1 | 0 | 0 | 0.0021 | 0.0150 |
+| 1,000 | 332 | 10 | 11 | 14 | 0 | 0 | 2 | 0.0233 | 0.1220 |
+| 10,000 | 3,388 | 12 | 15 | 17 | 0 | 19 | 21 | 0.2960 | 1.1950 |
+
+Routing and drawing together took 8.5 times as long for 1,000 columns as for 100, and 10.3 times as long for 10,000 as for 1,000, within the plan's 15 for each tenfold step.
 
 ## Tools
 

@@ -5,9 +5,9 @@ import gdstk
 
 from irtile import schematic, tech
 from irtile import template as row
-from irtile.build import write
-from irtile.cells import module, parser, unknown
-from irtile.primitives import VIA_STACK, DrawError
+from irtile.build import run
+from irtile.cells import module
+from irtile.primitives import VIA_STACK
 from irtile.tech import layer, snap
 
 GENERATOR = "written by python -m irtile.access"
@@ -100,16 +100,9 @@ def views(names, folder):
 
 
 def main(argv=None):
-    args = parser("python -m irtile.access", "build/access", "cells whose pins get a test cell").parse_args(argv)
-    try:
-        tech.check_kit()
-        problem = unknown(args.cells)
-        if problem:
-            raise AccessError(problem)
-        found = views(args.cells, args.schematics)
-        write(found, args.out)
-    except (tech.TechError, schematic.SchematicError, DrawError, AccessError, OSError) as error:
-        print(f"irtile.access: {error}", file=sys.stderr)
+    found, args = run("python -m irtile.access", "build/access", "cells whose pins get a test cell", views,
+                      (AccessError,), argv)
+    if found is None:
         return 1
     titles = sorted(path.stem for path in found if path.suffix == ".gds")
     print(f"wrote {len(titles)} test cells into {args.out}: {' '.join(titles)}")

@@ -48,16 +48,26 @@ def write(views, out):
         temporary.replace(target)
 
 
-def main(argv=None):
-    args = parser("python -m irtile.build", "build", "cells to build").parse_args(argv)
+def run(prog, out, purpose, views, errors=(), argv=None):
+    """Parse a command line of cell names, build views(names, schematics) and write them all or none.
+    Returns the views, or None after printing the error, and the parsed arguments."""
+    args = parser(prog, out, purpose).parse_args(argv)
     try:
         tech.check_kit()
         problem = unknown(args.cells)
         if problem:
             raise DrawError(problem)
-        write(draw(args.cells, args.schematics), args.out)
-    except (tech.TechError, schematic.SchematicError, DrawError, lef.LefError, OSError) as error:
-        print(f"irtile.build: {error}", file=sys.stderr)
+        found = views(args.cells, args.schematics)
+        write(found, args.out)
+    except (tech.TechError, schematic.SchematicError, DrawError, OSError, *errors) as error:
+        print(f"{prog.split()[-1]}: {error}", file=sys.stderr)
+        return None, args
+    return found, args
+
+
+def main(argv=None):
+    found, args = run("python -m irtile.build", "build", "cells to build", draw, (lef.LefError,), argv)
+    if found is None:
         return 1
     for name in args.cells:
         print(f"wrote {args.out / 'gds' / name}.gds and its LEF")

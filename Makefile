@@ -14,9 +14,9 @@ endef
 
 DRAWN = $$($(PY) -c "from irtile.cells import CELLS; print(*CELLS)")
 
-.PHONY: all kit deps cells channels lef extract characterise timing regression views study signoff pending test bench-char bench-router clean
+.PHONY: all kit deps cells macros channels lef extract characterise timing regression views study signoff pending test bench-char bench-router bench-tiler clean
 
-all: kit deps cells channels extract characterise timing regression signoff pending
+all: kit deps cells macros channels extract characterise timing regression signoff pending
 
 # Extraction, characterisation and the tests need the kit, so a missing kit stops the run before anything is built.
 kit:
@@ -36,6 +36,9 @@ deps:
 cells: deps
 	$(call timed,cells and LEF,$(PY) -m irtile.build && $(PY) -m irtile.access)
 
+macros: deps
+	$(call timed,macros,$(PY) -m irtile.tiler)
+
 channels: deps
 	$(call timed,test channels,$(PY) -m irtile.router.frame $(CHANNELS))
 
@@ -52,14 +55,15 @@ timing: deps
 regression: kit deps extract
 	$(call timed,adder regression,$(PY) -m irtile.characterise.regression)
 
-lef: cells
+lef: cells macros
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
 views: kit lef extract characterise timing
-	mkdir -p lib verilog
+	mkdir -p lib verilog spice
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/spice/*.spice spice/
 
 # Reports name the commit that they were made at, so this runs on a committed tree.
 study: kit deps extract
@@ -85,6 +89,10 @@ bench-char: kit deps extract
 # random channels of 100, 1,000 and 10,000 columns
 bench-router: deps
 	$(PY) -m irtile.router.benchmark
+
+# the fa_fb_1 macro at 8, 32 and 128 bits
+bench-tiler: deps
+	$(PY) -m irtile.tiler.benchmark
 
 clean:
 	rm -rf build

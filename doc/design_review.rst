@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, and two cases that the router's test channels found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, and two cases that the tiler's benchmark found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table lists the findings of the design review of the architecture in the re
    * - Top-edge pins in bus order placed on slice-pin columns make cycles of two-pin nets in the macro's channel. Doglegs at pin columns cannot break them, so no macro is built.
      - Serious
      - The tiler puts top-edge pins only on columns that hold no slice pin, so the macro's channel has no vertical constraint.
-     - The tiler is not written yet. The pending row ``plan:tiler:rca8`` holds it.
+     - ``tests/test_tiler.py`` finds no top pin on a pin column of a slice or of the tie cell, and no constraint edge, for each adder at 1, 2, 3, 8 and 13 bits, and routes each channel in as many tracks as its density at 1, 2, 8 and 16 bits. ``signoff run signoff/irtile.toml`` passes drc and lvs of rca8_fb, rca8_cfa and rca8_fb_ci0.
    * - ngspice reports an ``alter`` of a missing device or a garbled netlist line only in its log and exits with 0, so a wrong measurement passes.
      - Serious
      - A session fails on any log line that begins with "Error", on any ignored line or skipped command, and on any missing measurement. Tests give a garbled line and a misspelled load, and both must fail.
@@ -38,7 +38,7 @@ This table lists the findings of the design review of the architecture in the re
    * - A macro whose first carry-in is tied low and also brought out as a CI pin shorts that pin to the tie cell's LO, and the ripple bench cannot drive it.
      - Minor
      - rca8_fb and rca8_cfa keep CI as a pin. rca8_fb_ci0 ties it low through the tie cell and has no CI pin.
-     - The configuration of ``signoff run signoff/irtile.toml`` already lists the three macros, and each stands open until it is built. The tiler is not written yet, and the pending row ``plan:tiler:rca8`` holds it.
+     - ``tests/test_tiler.py`` finds no CI port, no CI pin in the LEF and no CI in the Verilog module's ports of the tied macro, the tie cell's LO on the net of slice 0's CI, and a jumper over both pins. ``signoff run signoff/irtile.toml`` passes lvs and logic of rca8_fb_ci0 against its schematic and Verilog.
    * - The characteriser took its expected outputs from a Verilog model written from the Liberty that the characteriser makes, so a new cell could never be characterised.
      - Minor
      - Each function is stated once by hand as a Verilog model without delays, and the specify block is added from the Liberty afterwards.
@@ -99,5 +99,17 @@ This table lists the findings of the design review of the architecture in the re
      - Minor
      - A driver's loads are drawn from the inputs of other inv_2 cells.
      - ``tests/test_router.py`` finds no net of the dense channel on both pins of one inverter.
+   * - Output pins carried no ANTENNADIFFAREA and input pins took ANTENNAGATEAREA from the schematic, so the flow's antenna repair saw every output as a bare gate load.
+     - Minor
+     - The LEF writer traces each pin's net through the drawn layers and writes the gate area and the diffusion area that it reaches. A macro pin carries the figures of the cell pins on its net.
+     - ``tests/test_antenna.py`` compares inv_2's A and Y with a hand calculation from the finger widths and the drawn drain length. ``tests/test_tiler.py`` compares four macro pins with the slice's figures.
+   * - The macro LEF merged all of the macro's li1, met1 and met2 at once to write the obstruction, which took 0.41 s at 128 bits and 16.4 s at 512 bits, growing faster than the square of N.
+     - Minor
+     - Each cell's metal is merged once and copied to its places, and only the channel and the carry track are merged across the macro.
+     - ``make bench-tiler`` prints the time of each size and the ratios.
+   * - The top edge in bus order needs a channel of at least N tracks, since at the boundary between the A and B runs every A net whose slice lies right of it and every B and S net whose slice lies left of it cross. The macro's height grows with N and its area with the square of N, and at 8 bits the channel is taller than the row.
+     - Minor
+     - None. Bus order on the top edge is the plan's, and the tiler takes the pin boundaries that give the least density on a grid of 41 points.
+     - ``tests/test_tiler.py`` compares the chosen boundaries with every placement of a small channel in both orientations. ``make bench-tiler`` prints the tracks at 8, 32 and 128 bits.
 
-The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing, though no row of adder slices exists yet, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.
+The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing and tests/test_tiler.py holds it on the rows of 1 to 40 slices of each adder, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

@@ -4,7 +4,11 @@ from pathlib import Path
 
 from irtile import tech
 
-CELLS = Path(__file__).resolve().parent.parent / "cells"
+# An installed copy holds the schematics and function models in its own cellviews folder, and a checkout
+# keeps them in cells/ at its root. The package's own folder is tried first, since beside an installed
+# package ../cells would be a folder of site-packages that another distribution may own.
+PACKAGE = Path(__file__).resolve().parent
+CELLS = PACKAGE / "cellviews" if (PACKAGE / "cellviews").is_dir() else PACKAGE.parent / "cells"
 
 
 class SchematicError(Exception):

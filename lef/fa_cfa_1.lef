@@ -45,6 +45,7 @@ MACRO fa_cfa_1
   PIN S
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3604 ;
     PORT
       LAYER li1 ;
         POLYGON 6.850 3.075 6.850 2.745 6.975 2.745 6.975 0.680 6.850 0.680 6.850 0.350 7.145 0.350 7.145 3.075 ;
@@ -53,6 +54,7 @@ MACRO fa_cfa_1
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3869 ;
     PORT
       LAYER li1 ;
         POLYGON 8.005 1.580 8.005 1.750 7.980 1.750 7.980 3.075 7.810 3.075 7.810 0.350 7.980 0.350 7.980 1.580 ;

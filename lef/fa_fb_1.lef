@@ -43,6 +43,7 @@ MACRO fa_fb_1
   PIN S
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3604 ;
     PORT
       LAYER li1 ;
         POLYGON 6.370 3.075 6.370 2.745 6.495 2.745 6.495 0.680 6.370 0.680 6.370 0.350 6.665 0.350 6.665 3.075 ;
@@ -51,6 +52,7 @@ MACRO fa_fb_1
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3869 ;
     PORT
       LAYER li1 ;
         POLYGON 7.525 1.580 7.525 1.750 7.500 1.750 7.500 3.075 7.330 3.075 7.330 0.350 7.500 0.350 7.500 1.580 ;

@@ -21,6 +21,7 @@ MACRO inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5808 ;
     PORT
       LAYER li1 ;
         RECT 0.635 0.350 0.805 3.075 ;

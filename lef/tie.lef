@@ -13,6 +13,7 @@ MACRO tie
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.0780 ;
+    ANTENNADIFFAREA 0.1961 ;
     PORT
       LAYER li1 ;
         POLYGON 0.660 3.075 0.660 2.575 0.155 2.575 0.155 1.300 0.325 1.300 0.325 2.405 0.830 2.405 0.830 3.075 ;
@@ -22,6 +23,7 @@ MACRO tie
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.1110 ;
+    ANTENNADIFFAREA 0.1378 ;
     PORT
       LAYER li1 ;
         POLYGON 1.115 1.750 1.115 0.680 0.610 0.680 0.610 0.350 0.780 0.350 0.780 0.510 1.285 0.510 1.285 1.750 ;

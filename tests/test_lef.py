@@ -11,10 +11,19 @@ def inv_2_lef():
     return lef.macro_lef(module("inv_2").draw(wanted), wanted, 1.44, "CORE", GENERATOR)
 
 
-# two nfet fingers of 0.64 um and two pfet fingers of 1.12 um, all 0.15 um long
+# The figure is the drawn poly over diffusion, two nfet fingers of 0.64 um and two pfet fingers of 1.12 um
+# under 0.15 um gates.
 def test_gate_area_of_inv_2_matches_the_hand_figure():
     area = float(re.search(r"PIN A\n.*?ANTENNAGATEAREA (\S+) ;", inv_2_lef(), re.S)[1])
     assert abs(area - 2 * (0.64 + 1.12) * 0.15) < 1e-4
+
+
+def test_antenna_figures_stand_before_the_port():
+    text = inv_2_lef()
+    assert re.search(r"PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAGATEAREA \S+ ;\n    PORT\n", text)
+    assert re.search(r"PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA \S+ ;\n    PORT\n", text)
+    for pin in ("VPWR", "VGND", "VPB", "VNB"):
+        assert "ANTENNA" not in re.search(rf"  PIN {pin}\n(.*?)\n  END {pin}", text, re.S)[1]
 
 
 def test_pins_follow_the_schematic_order():

@@ -61,7 +61,7 @@ def kit(tmp_path):
 
 
 def test_readme_lists_the_targets():
-    assert readme_targets() == ["", "test", "views", "lef", "regression", "study", "bench-char", "channels", "bench-router"]
+    assert readme_targets() == ["", "test", "views", "lef", "regression", "study", "bench-char", "channels", "bench-router", "macros", "bench-tiler"]
 
 
 @pytest.mark.parametrize("target", readme_targets(), ids=lambda target: target or "all")

@@ -6,7 +6,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-CELLS_FOLDER = Path(__file__).resolve().parents[2] / "cells"
+from irtile import schematic
+
+CELLS_FOLDER = schematic.CELLS
 
 TIMEOUT = 60
 BENCH = "irtile_function_bench"

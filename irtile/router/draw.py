@@ -38,11 +38,12 @@ def _stack(cell, x, y):
         centred(cell, name, x, y, half_x, half_y)
 
 
-def channel_cell(routing, name, bottom_pin_y, top_pin_y):
+def channel_cell(routing, name, bottom_pin_y, top_pin_y, top_stack=True):
     """The channel's trunks, branches and vias, with a via stack on each li1 pin.
 
-    The channel's bottom edge is at y = 0. The bottom pins are at bottom_pin_y, in the row below, and the top pins
-    at top_pin_y, in the row above.
+    The channel's bottom edge is at y = 0. The bottom pins are at bottom_pin_y, in the row below, given as one y or
+    as {column: y}, and the top pins at top_pin_y, in the row above. Without top_stack a top branch ends at
+    top_pin_y on met2 alone, as a macro's edge pin does.
     """
     cell = gdstk.Cell(name)
     channel = routing.channel
@@ -61,16 +62,18 @@ def channel_cell(routing, name, bottom_pin_y, top_pin_y):
     for column in range(channel.columns):
         x = column_x(column)
         upper, lower = channel.top.get(column), channel.bottom.get(column)
+        low = bottom_pin_y.get(column) if isinstance(bottom_pin_y, dict) else bottom_pin_y
         if upper is not None:
             tracks = routing.tracks_at(upper, column)
-            end = track_y(routing, tracks[-1]) if tracks else bottom_pin_y
+            end = track_y(routing, tracks[-1]) if tracks else low
             rect(cell, "met2", x - branch, top_pin_y, x + branch, end)
-            _stack(cell, x, top_pin_y)
+            if top_stack:
+                _stack(cell, x, top_pin_y)
         if lower is not None:
             tracks = routing.tracks_at(lower, column)
             if tracks:
-                rect(cell, "met2", x - branch, bottom_pin_y, x + branch, track_y(routing, tracks[0]))
-            _stack(cell, x, bottom_pin_y)
+                rect(cell, "met2", x - branch, low, x + branch, track_y(routing, tracks[0]))
+            _stack(cell, x, low)
     return cell
 
 

@@ -2,6 +2,7 @@ import gdstk
 
 from irtile import template as row
 from irtile.tech import layer
+from irtile.views import antenna
 
 SUPPLIES = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
@@ -56,6 +57,7 @@ def direction(schematic, port):
 def macro_lef(cell, schematic, width, kind, generator):
     """The abstract of a row cell, read from its drawn shapes and labels."""
     li1, met1 = on_layer(cell, "li1"), on_layer(cell, "met1")
+    antennas = antenna.figures(cell, schematic)
     labels = {}
     for text in cell.labels:
         labels.setdefault((text.layer, text.texttype), {}).setdefault(text.text, text.origin)
@@ -83,9 +85,7 @@ def macro_lef(cell, schematic, width, kind, generator):
             used.update(id(polygon) for _, group in shapes for polygon in group)
             shapes = [(name, [shape(polygon) for polygon in group]) for name, group in shapes if group]
         lines += [f"  PIN {port}", f"    DIRECTION {direction(schematic, port)} ;", f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
-        area = sum(one.width * one.length for one in schematic.devices if one.gate == port)
-        if area and port not in SUPPLIES:
-            lines.append(f"    ANTENNAGATEAREA {area:.4f} ;")
+        lines += [f"    {keyword} {area:.4f} ;" for keyword, area in antennas.get(port, {}).items()]
         lines.append("    PORT")
         for name, rects in shapes:
             lines += [f"      LAYER {name} ;", *(f"        {rect}" for rect in rects)]

@@ -1,0 +1,46 @@
+import argparse
+import sys
+from pathlib import Path
+
+from irtile import schematic, tech
+from irtile.build import write
+from irtile.primitives import DrawError
+from irtile.tiler.macro import TilerError, built
+from irtile.views.lef import LefError
+
+GENERATOR = "written by python -m irtile.tiler"
+
+# the macros of the plan: (adder, carry-in tied low)
+MACROS = (("fa_fb_1", False), ("fa_cfa_1", False), ("fa_fb_1", True))
+
+FOLDERS = {".gds": "gds", ".lef": "lef", ".v": "verilog", ".spice": "spice"}
+
+
+def report(macro):
+    counts = ", ".join(f"{count} {cell}" for cell, count in sorted(macro.counts().items()))
+    width, height = macro.width(), macro.height()
+    return (f"{macro.name}: {width:.2f} um by {height:.2f} um, {width * height:.1f} um2, {counts}; "
+            f"{macro.routing.report().split(': ', 1)[1]}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m irtile.tiler")
+    parser.add_argument("--bits", type=int, default=8)
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    found, reports = {}, []
+    try:
+        for adder, tie_low in MACROS:
+            macro, views = built(adder, args.bits, tie_low, GENERATOR)
+            found.update({Path(FOLDERS[name.suffix]) / name: view for name, view in views.items()})
+            reports.append(report(macro))
+        write(found, args.out)
+    except (TilerError, tech.TechError, schematic.SchematicError, DrawError, LefError, OSError) as error:
+        print(f"irtile.tiler: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(reports))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 irtile is a small standard-cell library for the SkyWater SKY130 process (the sky130A kit under `$PDK_ROOT`), drawn in Python with gdstk. Its purpose is an 8-bit ripple-carry adder macro whose slices are the full-bridge full adder of "High Performance Bridge Style Full Adder Structure", built beside a macro of 28-transistor mirror adders, so that the two can be compared after extraction.
 
-So far the library holds seven drawn cells, among them both adders, and the channel router that will wire the macros' pins. The two 8-bit macros, the tiler that builds them and the routed block are not built yet. `signoff/pending` lists every part of the plan that is still open, and `make` prints it.
+So far the library holds seven drawn cells, among them both adders, the channel router, and the tiler that builds the three 8-bit macros from the adders. The macros' timing views and the routed block are not built yet. `signoff/pending` lists every part of the plan that is still open, and `make` prints it.
 
 ## Cells
 
@@ -102,6 +102,80 @@ The fault `router_shared_track` of `signoff/channels.toml` lets every ready trun
 
 Routing and drawing together took 8.5 times as long for 1,000 columns as for 100, and 10.3 times as long for 10,000 as for 1,000, within the plan's 15 for each tenfold step.
 
+## Macros
+
+`irtile/tiler/` builds an N-bit ripple-carry macro from one adder cell. The macros of the plan have 8 bits.
+
+| macro | slices | carry-in |
+|---|---|---|
+| rca8_fb | fa_fb_1 | pin CI |
+| rca8_cfa | fa_cfa_1 | pin CI |
+| rca8_fb_ci0 | fa_fb_1 | tied low by a tie cell's LO, no pin |
+
+### Row
+
+The macro is one row of the template with a channel above it. The row starts with a tap, and the slices follow in bit order. A tap goes in before any slice that would otherwise end more than 60 sites past the last tap, and a closing tap ends the row when its end lies more than 15 um from the nearest tap's centre. In rca8_fb_ci0 the tie cell stands between the first tap and slice 0. A row made wider than its cells, which happens only when the top pins need more columns than the row gives, takes decap_6 cells from the last slice while six sites are left, fill_1 in the rest and the closing tap on its last site. None of the three macros has such a gap.
+
+Each slice's CO joins the next slice's CI through a met1 jumper on the carry track, track 4, with an L1M1_PR landing on each pin. CI is a met1 pin from the left edge to slice 0's CI on the same track, and CO a met1 pin from the last slice's CO to the right edge. In rca8_fb_ci0 the jumper runs from the tie cell's LO to slice 0's CI instead.
+
+The row sits one site in from the left and right edges and one met1 pitch up from the bottom edge, so that the n-well, the implants and the VGND rail lie inside the outline and the row's tracks stay on the platform's grid.
+
+### Channel and pins
+
+The channel router joins each slice's A, B and S to a met2 pin on the macro's top edge. The top pins are in bus order from left to right, A[0] to A[N-1], then B, then S. They take only columns that hold no pin of a slice or of the tie cell, so no column has a pin on both sides, the channel has no vertical constraint and every net has two pins. Each bus spreads evenly over a run of such columns, and the two boundaries between the runs are taken from a grid of 41 points each, as the pair that gives the least density, then the least trunk length. The density of a top edge in bus order is at least N, since at the boundary between the A and B runs every A net whose slice lies right of it and every B and S net whose slice lies left of it crosses, so the channel's height grows with N.
+
+| pin | layer | edge |
+|---|---|---|
+| A[0] to A[N-1], B[0] to B[N-1], S[0] to S[N-1] | met2 | top |
+| CI (rca8_fb and rca8_cfa only) | met1 | left, carry track |
+| CO | met1 | right, carry track |
+| VPWR, VGND | met1 | the row's rails |
+
+### Figures
+
+`python -m irtile.tiler`, which `make` runs as `make macros`, printed these at commit d61e630. The width and height are the LEF outline.
+
+| macro | width (um) | height (um) | area (um2) | cells | channel density | channel tracks |
+|---|---|---|---|---|---|---|
+| rca8_fb | 64.32 | 7.77 | 499.8 | 8 fa_fb_1, 4 tap | 9 | 9 |
+| rca8_cfa | 68.16 | 7.77 | 529.6 | 8 fa_cfa_1, 4 tap | 9 | 9 |
+| rca8_fb_ci0 | 65.76 | 7.77 | 511.0 | 8 fa_fb_1, 4 tap, 1 tie | 9 | 9 |
+
+The channel is 4.07 um of each macro's 7.77 um height, more than the row's 3.33 um.
+
+### Views
+
+The tiler writes each macro's GDS with its cells and its channel as references, a LEF, a structural Verilog netlist and a SPICE schematic. The Verilog and the schematic come from the tiler's own connection list, never from the layout. The schematic holds the subcircuits of the cells that it uses, and the Verilog includes each cell's model from its own folder, where `verilog/` holds them. OpenSTA and OpenROAD skip those include lines and take the cells from Liberty.
+
+The LEF is CLASS BLOCK with no site. Each pin's shape lies on its own metal, and the rest of the li1, met1 and met2 is an obstruction with the pin shapes cut out, so that a router reaches every pin. Each macro pin carries the antenna figures of the cell pins on its net.
+
+`signoff/irtile.toml` lists the three macros with `row = false`. Their LEF, Verilog and schematic are committed in `lef/`, `verilog/` and `spice/`, and the rebuilt check compares them with a fresh build. The macros' Liberty cells come from OpenSTA's `write_timing_model` in a later issue, and until then their liberty and arcs items stand in `signoff/pending`.
+
+The fault `carry_jumper_dropped` leaves out the jumper between slices 3 and 4, and the faults check expects lvs of rca8_fb to fail.
+
+### Installed command
+
+`pip install .` installs the package with the schematics and function models of `cells/`, and gives the command `irtile`.
+
+| command | does |
+|---|---|
+| `irtile macro --adder CELL --bits N --out DIR` | writes the macro's GDS, LEF, Verilog and schematic into DIR, with the function model of each cell that its Verilog includes |
+| `irtile macro --adder CELL --bits N --tie-ci-low --out DIR` | the same, with the carry-in tied low and no CI pin |
+
+CELL is fa_fb_1 or fa_cfa_1, and the macro is named rcaN_fb or rcaN_cfa, with `_ci0` when the carry-in is tied low. An unknown adder, an adder of the plan with no layout yet (fa_fb_2 and fa_hb_1), a bit count that is not a whole number of 1 or more, and an output folder that cannot be written each stop the command with status 1 and one line that names the input, and leave no view in the folder.
+
+### Benchmark
+
+`make bench-tiler` builds the fa_fb_1 macro at 8, 32 and 128 bits, each size in its own process, three times, and prints the median wall time of building and writing the views, the peak resident set and its growth over the resident set after the imports. On commit d61e630, pinned to one core with `taskset -c 5 build/venv/bin/python -m irtile.tiler.benchmark`, it printed:
+
+| bits | width (um) | height (um) | cells | channel tracks | time (s) | peak (MiB) | growth (MiB) |
+|---|---|---|---|---|---|---|---|
+| 8 | 64.32 | 7.77 | 12 | 9 | 0.173 | 50.8 | 1.6 |
+| 32 | 252.48 | 17.39 | 44 | 35 | 0.608 | 52.6 | 3.4 |
+| 128 | 1005.12 | 56.61 | 172 | 141 | 2.504 | 61.0 | 11.7 |
+
+For four times the bits, the time grew 3.52 times from 8 to 32 bits and 4.12 times from 32 to 128, and the growth of the resident set 2.13 and 3.44 times, so the cost is linear in N. The peak includes the interpreter and the libraries, about 49 MiB.
+
 ## Tools
 
 The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_ROOT/sky130A`, and the machine's tools Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA and Yosys, and the sign-off command `signoff`. `signoff run signoff/irtile.toml` judges the library; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which `make` prints.
@@ -112,13 +186,15 @@ The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_RO
 |---|---|
 | `make` | installs the Python dependencies into `build/venv`, builds every view into `build/`, runs `signoff run` and prints `signoff/pending` |
 | `make test` | installs the Python dependencies and runs pytest |
-| `make views` | builds the LEF, Liberty and Verilog views and copies them into `lef/`, `lib/` and `verilog/`, where they are committed |
-| `make lef` | builds the cells and copies their LEF into `lef/` |
+| `make views` | builds the LEF, Liberty, Verilog and macro schematic views and copies them into `lef/`, `lib/`, `verilog/` and `spice/`, where they are committed |
+| `make lef` | builds the cells and the macros and copies their LEF into `lef/` |
 | `make regression` | runs the adders' transition regression and its fresh-session check, and writes `build/reports/transitions.md` |
 | `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md` and `reports/paper.md` |
 | `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a run, and prints the ratio |
 | `make channels` | frames and routes the router's test channels into `build/channels/` |
 | `make bench-router` | times the router on random channels of 100, 1,000 and 10,000 columns, and prints the ratios |
+| `make macros` | builds the three 8-bit macros into `build/` |
+| `make bench-tiler` | times the tiler on the fa_fb_1 macro at 8, 32 and 128 bits, and prints the ratios |
 
 Every target installs the Python dependencies before it runs any of the project's commands. A target that needs the kit first checks `PDK_ROOT`, and stops with one line before it builds anything if `PDK_ROOT` is unset or holds no `sky130A`.
 
@@ -131,13 +207,18 @@ Each stage prints its wall time. `.ci/run` installs what it needs and runs `make
 | view | made by | committed |
 |---|---|---|
 | GDS | `python -m irtile.build`, into `build/gds/` | no |
-| LEF and the site LEF | `python -m irtile.build`, into `build/lef/` | `lef/`, by `make views` |
+| LEF and the site LEF | `python -m irtile.build`, into `build/lef/`, with ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs read from the layout | `lef/`, by `make views` |
 | schematic | written by hand | `cells/NAME.spice` |
 | function model | written by hand | `cells/NAME.v` |
 | extracted netlist | `signoff extract`, into `build/extracted/` | no |
 | test channel GDS, schematic and connection list | `python -m irtile.router.frame`, into `build/channels/` | no; the channel files are committed in `tests/cases/channels/` |
+| macro GDS | `python -m irtile.tiler`, into `build/gds/` | no |
+| macro LEF and Verilog | `python -m irtile.tiler`, into `build/lef/` and `build/verilog/` | `lef/` and `verilog/`, by `make views` |
+| macro schematic | `python -m irtile.tiler`, into `build/spice/` | `spice/`, by `make views` |
 | Liberty | `python -m irtile.characterise` and `python -m irtile.views.liberty`, into `build/lib/` | `lib/`, by `make views` |
 | Verilog | `python -m irtile.views.verilog`, the function model with a specify block from the tt Liberty, into `build/verilog/` | `verilog/`, by `make views` |
+
+The LEF writer traces each signal pin's net through the drawn li1, mcon, met1, licon and poly. ANTENNAGATEAREA is the area of poly over diffusion of every gate on the net, and ANTENNADIFFAREA the area of the source and drain diffusion that a licon of the net lands on. A pin that reaches both, such as the tie cell's HI and LO, carries both, and the writer refuses a pin whose layout reaches a gate or a diffusion that its schematic does not.
 
 ## Timing views
 

@@ -198,7 +198,7 @@ The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_RO
 
 Every target installs the Python dependencies before it runs any of the project's commands. A target that needs the kit first checks `PDK_ROOT`, and stops with one line before it builds anything if `PDK_ROOT` is unset or holds no `sky130A`.
 
-Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`. At commit 8464ceb on a clean clone pinned to two cores, `.ci/run` took 553 s after its installs, of which pytest took 135 s, the test channels 0.5 s, characterisation 265 s, the adder regression 21 s and `signoff run` of the three configurations 105 s.
+Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`. At commit 16db34c on a clean clone pinned to two cores, `.ci/run` took 1,152 s after its installs, of which pytest took 151 s, the macros 1.3 s, the test channels 0.7 s, characterisation 200 s, the adder regression 24 s and `signoff run` of the three configurations 746 s. Within that run the logic check of the library took 672 s, most of it on the three macros, whose ngspice runs at two corners sample the macros' 17 or 16 inputs.
 
 `make bench-char` runs serially on one core and prints a line every 10 runs of its second part. On a fresh clone of commit 7838619, pinned to one core with `taskset -c 7 make bench-char`, it took 774 s in all. Of that, one session took 7.3 s and one session a run 746.4 s, a ratio of 102.9.
 

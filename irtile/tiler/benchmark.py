@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from irtile.build import write
-from irtile.tiler.macro import macro_name, plan, views
+from irtile.tiler.macro import built, macro_name
 
 ADDER = "fa_fb_1"
 SIZES = (8, 32, 128)
@@ -43,15 +43,21 @@ def median_time(work, repeats=REPEATS):
 
 
 def measure(bits, folder):
-    """The figures of one size as its child takes them. The plan's geometry is taken after the peak, so that it
-    adds nothing to it."""
+    """The figures of one size as its child takes them."""
     start = resident("VmRSS")
-    seconds = median_time(lambda: write(views(ADDER, bits, False, GENERATOR), folder))
+    found = []
+
+    def build():
+        macro, views = built(ADDER, bits, False, GENERATOR)
+        write(views, folder)
+        found.append(macro)
+
+    seconds = median_time(build)
 
     # The peak comes from VmHWM, the high-water mark of the child's own address space. On Linux, ru_maxrss keeps
     # the high-water mark of the spawning process across exec, so it would never read below the parent's peak.
     peak = resident("VmHWM")
-    macro = plan(ADDER, bits)
+    macro = found[-1]
     return {"bits": bits, "seconds": seconds, "start_kib": start, "peak_kib": peak, "width": macro.width(),
             "height": macro.height(), "cells": len(macro.instances), "tracks": macro.routing.tracks}
 

@@ -168,6 +168,18 @@ def connections(placed_row, adder, bits, tie_low):
     return found
 
 
+def channel_pins(placed_row, adder, bits):
+    """{column: (net, y within the row)} of every slice pin that the channel joins to the top edge."""
+    columns = pin_columns(adder)
+    found = {}
+    for bit in range(bits):
+        site = placed_row.find(f"slice{bit}").site
+        for pin in CHANNEL_PINS:
+            column, y = columns[pin]
+            found[site + column] = (f"{pin}[{bit}]", y)
+    return found
+
+
 def plan(adder, bits, tie_low=False):
     """The macro's row, connection list and routed channel, before anything is drawn."""
     check_request(adder, bits)
@@ -186,12 +198,7 @@ def plan(adder, bits, tie_low=False):
             break
         placed_row = place(items, sizes, placed_row.sites + needed - len(free))
 
-    bottom = {}
-    for bit in range(bits):
-        placed = placed_row.find(f"slice{bit}")
-        columns = pin_columns(adder)
-        for pin in CHANNEL_PINS:
-            bottom[placed.site + columns[pin][0]] = f"{pin}[{bit}]"
+    bottom = {column: net for column, (net, _) in channel_pins(placed_row, adder, bits).items()}
     top = top_pins(free, bottom, bits)
     channel = Channel(macro_name(adder, bits, tie_low), placed_row.sites, top, bottom)
     routing = route(channel)
@@ -284,12 +291,8 @@ def layout(macro):
         top.add(gdstk.Reference(cells[placed.cell], (_x(macro, placed.site), MARGIN_Y)))
 
     # channel, with each bottom branch ending on its slice pin
-    bottom = {}
-    for bit in range(macro.bits):
-        placed = macro.row.find(f"slice{bit}")
-        for pin in CHANNEL_PINS:
-            column, y = pin_columns(macro.adder)[pin]
-            bottom[placed.site + column] = snap(y - row.ROW_HEIGHT)
+    bottom = {column: snap(y - row.ROW_HEIGHT)
+              for column, (_, y) in channel_pins(macro.row, macro.adder, macro.bits).items()}
     height = draw.height(macro.routing.tracks)
     channel = draw.channel_cell(macro.routing, f"{macro.name}_channel", bottom, height, top_stack=False)
     top.add(gdstk.Reference(channel, (MARGIN_X, snap(MARGIN_Y + row.ROW_HEIGHT))))

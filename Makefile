@@ -40,7 +40,7 @@ macros: deps
 	$(call timed,macros,$(PY) -m irtile.tiler)
 
 channels: deps
-	$(call timed,test channels,$(PY) -m irtile.router.frame $(CHANNELS))
+	$(call timed,test channels,$(PY) -m irtile.router.frame $(CHANNELS) && $(PY) -m irtile.tiler --pins edge --out build/channels)
 
 extract: kit cells
 	$(call timed,signoff extract,$(SIGNOFF) extract $(LIBRARY) $(DRAWN))
@@ -60,9 +60,10 @@ lef: cells macros
 	cp build/lef/*.lef lef/
 
 views: kit lef extract characterise timing
-	mkdir -p lib verilog spice
+	mkdir -p lib verilog/blackbox spice
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/verilog/blackbox/*.v verilog/blackbox/
 	cp build/spice/*.spice spice/
 
 # Reports name the commit that they were made at, so this runs on a committed tree.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, and two cases that the tiler's benchmark found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, four cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, and one case that a random fault draw on the macros found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ This table lists the findings of the design review of the architecture in the re
    * - The router reaches a pin from met2 through L1M1_PR and M1M2_PR stacked on its access point. M1M2_PR's met1 landing is 0.26 um across the track, and the adders' 0.23 um met1 routes on both neighbouring tracks passed 0.125 um from it, under m1.2. A trial of the installed flow on a block of four fa_fb_1 and four fa_cfa_1 left 17 m1.2 markers in the kit's deck, each at a via1 on a B pin, and the pin access check kept room only for L1M1_PR.
      - Serious
      - The access check keeps room for the met1 landings of both vias and accepts met1 of the pin's own net where it merges with the landing, which the LEF then lists with the pin. Adder met1 routes are 0.14 um wires with 0.23 um landings only around their mcons. B's route in both adders, and A's in fa_fb_1, runs on its pin's track through the access point, and fa_cfa_1 joins its first two B gate contacts on li1 at the gate-contact height.
-     - ``python -m irtile.access`` draws a test cell for each pin of every drawn cell with the two vias and a met2 wire past the top edge, and ``signoff run signoff/access.toml`` holds all 14 to both decks and LVS. ``tests/test_primitives.py`` holds met1 just inside and outside each landing and a route of the pin's own net, and ``tests/test_adder.py`` the width of the routes.
+     - ``python -m irtile.access`` draws a test cell for each pin of inv_2 and tie with the two vias and a met2 wire past the top edge, and ``signoff run signoff/access.toml`` holds the four to both decks and LVS. The macros stack both vias on every A, B and S pin of their slices, and drc and lvs of rca8_fb, rca8_cfa and rca8_fb_ci0 in ``signoff run signoff/irtile.toml`` hold the adders' pins. The fault ``access_one_landing`` must fail drc of rca8_fb_edge, which carries the same stacks on its B pins. ``tests/test_primitives.py`` holds met1 just inside and outside each landing and a route of the pin's own net, and ``tests/test_adder.py`` the width of the routes.
    * - A results file that lacked the leakage of one input state passed the Liberty writer, which wrote the states it was given and their mean as the cell's leakage. A random fault draw at commit 7838619 left out one state of fa_fb_1, and the arcs check, which compares at most three states, did not see it.
      - Serious
      - The Liberty writer refuses a cell whose results lack any of its input states or hold one twice, and names the results file and each missing state.
@@ -102,14 +102,38 @@ This table lists the findings of the design review of the architecture in the re
    * - Output pins carried no ANTENNADIFFAREA and input pins took ANTENNAGATEAREA from the schematic, so the flow's antenna repair saw every output as a bare gate load.
      - Minor
      - The LEF writer traces each pin's net through the drawn layers and writes the gate area and the diffusion area that it reaches. A macro pin carries the figures of the cell pins on its net.
-     - ``tests/test_antenna.py`` compares inv_2's A and Y with a hand calculation from the finger widths and the drawn drain length. ``tests/test_tiler.py`` compares four macro pins with the slice's figures.
+     - ``tests/test_antenna.py`` compares inv_2's A and Y with a hand calculation from the finger widths and the drawn drain length. ``tests/test_tiler.py`` compares four macro pins with the slice's figures, and ``tests/test_macro_antenna.py`` recomputes every signal pin of every committed macro LEF from its cells' LEF and its schematic.
    * - The macro LEF merged all of the macro's li1, met1 and met2 at once to write the obstruction, which took 0.41 s at 128 bits and 16.4 s at 512 bits, growing faster than the square of N.
      - Minor
-     - Each cell's metal is merged once and copied to its places, and only the channel and the carry track are merged across the macro.
+     - Each cell's metal is merged once and copied to its places, and only the top cell's own wiring and, in the edge form, the channel are merged across the macro.
      - ``make bench-tiler`` prints the time of each size and the ratios.
-   * - The top edge in bus order needs a channel of at least N tracks, since at the boundary between the A and B runs every A net whose slice lies right of it and every B and S net whose slice lies left of it cross. The macro's height grows with N and its area with the square of N, and at 8 bits the channel is taller than the row.
+   * - The top edge in bus order needs a channel of at least N tracks, since at the boundary between the A and B runs every A net whose slice lies right of it and every B and S net whose slice lies left of it cross. The macro's height grows with N and its area with the square of N, and at 8 bits the channel is taller than the row. rca8_fb's outline was 499.8 um2, 2.37 times its row of slices and taps.
+     - Serious
+     - The macro is one row. Each slice's A, B and S is a met2 pin over a via stack at the slice's access point, and rca8_fb's outline is 211.0 um2. The bus-order form stays as ``--pins edge``, and the tiler takes its pin boundaries that give the least density on a grid of 41 points.
+     - ``tests/test_tiler.py`` holds the one-row outline and each stack pin on its slice's access point, and compares the edge form's boundaries with every placement of a small channel in both orientations. ``signoff run signoff/channels.toml`` holds rca8_fb_edge to drc, lvs and the spec row ``rca8_fb_edge_height``.
+   * - The macro was 7.77 um high, 2.33 rows, and as CLASS CORE on the hs site detailed placement failed.
+     - Serious
+     - The macro is one row, 3.33 um high, with its rails on its bottom and top edges, and stays CLASS BLOCK.
+     - ``tests/test_tiler.py`` holds the height and the rails of each macro.
+   * - The macro's Verilog included the cell models without guards, so ``iverilog verilog/*.v`` stopped on a missing include or on 14 duplicate modules, and synthesis needed the macro named as a black box.
      - Minor
-     - None. Bus order on the top edge is the plan's, and the tiler takes the pin boundaries that give the least density on a grid of 41 points.
-     - ``tests/test_tiler.py`` compares the chosen boundaries with every placement of a small channel in both orientations. ``make bench-tiler`` prints the tracks at 8, 32 and 128 bits.
+     - The structural Verilog includes nothing, the signoff configuration gives the logic check each macro's file with its cells' models, and the tiler writes a black-box module of each macro into ``verilog/blackbox/``.
+     - ``tests/test_verilog_set.py`` compiles every file of ``verilog/`` as one set with a netlist of every cell and macro and simulates it, and elaborates each macro through its black-box.
+   * - The macro's supplies are met1 rails, and the platform's macro grid joins met4 to met5 only, so the floorplan of a block stopped on ``PDN-0233``.
+     - Serious
+     - The README gives the line ``add_pdn_connect -grid {CORE_macro_grid_1} -layers {met1 met4}`` for the platform's ``pdn.tcl``.
+     - The README's table of rules for a block. The routed block, which the pending row ``plan:block:flow`` holds, will run it.
+   * - The platform's tapcell cuts a macro with OpenROAD's default 2 um halo, which removed three rows around a one-row stand-in macro (681 um2 for a 211 um2 outline) and left untapped stubs in rows that it does not occupy.
+     - Serious
+     - The README gives ``tapcell ... -halo_width_x 0 -halo_width_y 0`` for the platform's tapcell script and ``MACRO_PLACE_HALO = 0 0`` for the block. At halo 0 one row was cut and every tap row stayed whole.
+     - The README's table of rules for a block. The routed block, which the pending row ``plan:block:flow`` holds, will run it.
+   * - "y on a row boundary" allows a supply short. A stand-in macro placed R0 on a flipped row laid its VGND rail on the VDD followpin, and neither pdngen nor the flow's power check reported it.
+     - Serious
+     - The README states the orientation, R0 on a row whose bottom rail is VGND and MX on a flipped row, and names the routed check's LVS as what finds a wrong one.
+     - The README's table of rules for a block. The routed check's LVS on the routed block, which the pending row ``plan:block:flow`` holds, will cover it.
+   * - A random fault draw at commit 6cc3ce3 found three survivors on the macros. A macro LEF one site short of its layout, with CO's pin past the outline, passed signoff's lef item. A halved ANTENNAGATEAREA and an added ANTENNADIFFAREA on an input of the committed rca8_cfa LEF passed every check. The tests built only 3-bit macros, so faults on bits 3 to 7 reached sign-off alone.
+     - Serious
+     - Tests hold every signal pin and obstruction of every committed LEF inside its SIZE, recompute every macro pin's antenna figures, and build the 8-bit macros. The lef item's miss stands as a ``tool:`` row.
+     - ``tests/test_lef_outline.py``, ``tests/test_macro_antenna.py`` and ``tests/test_verilog_set.py``, and the pending row ``signoff:lef:block_size``.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing and tests/test_tiler.py holds it on the rows of 1 to 40 slices of each adder, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

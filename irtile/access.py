@@ -6,11 +6,14 @@ import gdstk
 from irtile import schematic, tech
 from irtile import template as row
 from irtile.build import run
-from irtile.cells import module
+from irtile.cells import CELLS, module
 from irtile.primitives import VIA_STACK
 from irtile.tech import layer, snap
 
-GENERATOR = "written by python -m irtile.access"
+PROGRAM = "python -m irtile.access"
+GENERATOR = f"written by {PROGRAM}"
+OUT = "build/access"
+PURPOSE = "cells other than adders whose pins get a test cell"
 
 # The met2 wire of each test cell runs this far past the row's top edge, as a channel branch would.
 MET2_REACH = 0.48
@@ -86,8 +89,24 @@ def netlist(name, pin, wanted):
                       f"xcell {' '.join(nets)} {name}", f".ends {test_name(name, pin)}", ""])
 
 
+def adders():
+    """The drawn cells that the tiler takes as slices, whose pins the macros hold with their own via stacks."""
+    # imported here because the tiler imports this module
+    from irtile.tiler.macro import ADDERS
+
+    return [name for name in CELLS if name in ADDERS]
+
+
+def tested():
+    return [name for name in CELLS if name not in adders()]
+
+
 def views(names, folder):
     """{path: view} of the test cells of every pin of the named cells."""
+    for name in names:
+        if name in adders():
+            raise AccessError(f"{name} is an adder, whose pins the macros hold with their own L1M1_PR and M1M2_PR "
+                              "stacks, so it gets no test cell")
     tap = module("tap").draw(schematic.read("tap", folder))
     found = {}
     for name in names:
@@ -100,8 +119,7 @@ def views(names, folder):
 
 
 def main(argv=None):
-    found, args = run("python -m irtile.access", "build/access", "cells whose pins get a test cell", views,
-                      (AccessError,), argv)
+    found, args = run(PROGRAM, OUT, PURPOSE, views, (AccessError,), argv, tested())
     if found is None:
         return 1
     titles = sorted(path.stem for path in found if path.suffix == ".gds")

@@ -48,10 +48,10 @@ def write(views, out):
         temporary.replace(target)
 
 
-def run(prog, out, purpose, views, errors=(), argv=None):
+def run(prog, out, purpose, views, errors=(), argv=None, default=None):
     """Parse a command line of cell names, build views(names, schematics) and write them all or none.
     Returns the views, or None after printing the error, and the parsed arguments."""
-    args = parser(prog, out, purpose).parse_args(argv)
+    args = parser(prog, out, purpose, default).parse_args(argv)
     try:
         tech.check_kit()
         problem = unknown(args.cells)

@@ -31,11 +31,15 @@ def bits(text):
 def parser():
     found = argparse.ArgumentParser(prog="irtile", description="Build irtile views.")
     commands = found.add_subparsers(dest="command", required=True, metavar="COMMAND")
-    one = commands.add_parser("macro", help="write the GDS, LEF, Verilog and SPICE views of an adder macro",
-                              description="Write the GDS, LEF, Verilog and SPICE views of a ripple-carry adder macro.")
+    one = commands.add_parser("macro", help="write the GDS, LEF, Verilog, black-box and SPICE views of an adder macro",
+                              description="Write the GDS, LEF, structural and black-box Verilog and SPICE views of a "
+                                          "ripple-carry adder macro.")
     one.add_argument("--adder", required=True, help="slice cell, such as fa_fb_1 or fa_cfa_1")
     one.add_argument("--bits", required=True, type=bits, help="number of slices")
     one.add_argument("--tie-ci-low", action="store_true", help="tie the carry-in low, with no CI pin")
+    one.add_argument("--pins", choices=macro.PIN_FORMS, default="stack",
+                     help="stack: A, B and S on met2 over each slice's access point (default); "
+                          "edge: A, B and S in bus order on the top edge, over a routed channel")
     one.add_argument("--out", required=True, type=Path, help="folder for the views")
     return found
 
@@ -52,7 +56,7 @@ def writable(out):
 def main(argv=None):
     try:
         args = parser().parse_args(argv)
-        found = macro.views(args.adder, args.bits, tie_low=args.tie_ci_low, models=True)
+        found = macro.views(args.adder, args.bits, tie_low=args.tie_ci_low, models=True, pins=args.pins)
     except (CommandError, macro.TilerError, schematic.SchematicError, DrawError, tech.TechError,
             lef.LefError) as error:
         print(f"{PROG}: {error}", file=sys.stderr)

@@ -41,11 +41,12 @@ def assert_refused(capsys, out, *arguments):
 
 
 def views(name, *models):
-    """The four views of a macro and the function models of the cells that its Verilog includes, sorted."""
-    return sorted([Path(f"{name}.{suffix}") for suffix in ("gds", "lef", "spice", "v")] + [Path(f"{cell}.v") for cell in models])
+    """The views of a macro and the function models of the cells that its Verilog instantiates, sorted."""
+    return sorted([Path(f"{name}.{suffix}") for suffix in ("gds", "lef", "spice", "v")] + [Path("blackbox") / f"{name}.v"]
+                  + [Path(f"{cell}.v") for cell in models])
 
 
-def test_macro_writes_its_four_views(tmp_path, capsys):
+def test_macro_writes_its_views(tmp_path, capsys):
     code, output, error = run(capsys, "--adder", "fa_fb_1", "--bits", 8, "--out", tmp_path)
     assert (code, error) == (0, "")
     assert files(tmp_path) == views("rca8_fb", "fa_fb_1", "tap")
@@ -69,6 +70,21 @@ def test_tied_carry_in_leaves_out_the_ci_pin(tmp_path, capsys):
     text = (tmp_path / "rca8_fb_ci0.lef").read_text()
     assert re.search(r"^MACRO rca8_fb_ci0$", text, re.M)
     assert not re.search(r"^\s*PIN CI$", text, re.M)
+
+
+def test_edge_pins_keep_the_channel_form(tmp_path, capsys):
+    code, _, error = run(capsys, "--adder", "fa_fb_1", "--bits", 8, "--pins", "edge", "--out", tmp_path)
+    assert (code, error) == (0, "")
+    assert files(tmp_path) == views("rca8_fb_edge", "fa_fb_1", "tap")
+    text = (tmp_path / "rca8_fb_edge.lef").read_text()
+    assert re.search(r"^  SIZE 64.320 BY 7.770 ;$", text, re.M)
+    assert "rca8_fb_edge_channel" in [cell.name for cell in gdstk.read_gds(tmp_path / "rca8_fb_edge.gds").cells]
+
+
+def test_unknown_pin_form_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        run(capsys, "--adder", "fa_fb_1", "--bits", 8, "--pins", "top", "--out", tmp_path)
+    assert files(tmp_path) == []
 
 
 def test_command_runs_from_another_folder(tmp_path):
@@ -149,7 +165,7 @@ def test_failed_write_leaves_no_view(tmp_path, capsys, monkeypatch):
             Path(path).write_bytes(b"half")
             raise OSError(28, "No space left on device")
 
-    monkeypatch.setattr(command.macro, "views", lambda adder, bits, tie_low=False, models=False: {
+    monkeypatch.setattr(command.macro, "views", lambda adder, bits, tie_low=False, models=False, pins="stack": {
         Path("rca2_fb.lef"): "MACRO rca2_fb\n", Path("rca2_fb.gds"): Full(), Path("rca2_fb.v"): "module rca2_fb;\n"})
     line = assert_refused(capsys, tmp_path, "--adder", "fa_fb_1", "--bits", 2)
     assert line == f"irtile macro: cannot write the views into {tmp_path}: No space left on device"
@@ -164,9 +180,9 @@ def test_usage_error_keeps_the_argparse_status(tmp_path, capsys, arguments):
     assert files(tmp_path) == []
 
 
-def test_written_verilog_compiles_in_its_own_folder(tmp_path, capsys):
+def test_written_verilog_compiles_as_one_set(tmp_path, capsys):
     code, _, _ = run(capsys, "--adder", "fa_fb_1", "--bits", 2, "--tie-ci-low", "--out", tmp_path)
     assert code == 0
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "macro.vvp"), "-I", str(tmp_path),
-                           str(tmp_path / "rca2_fb_ci0.v")], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "macro.vvp"), "-s", "rca2_fb_ci0",
+                           *sorted(map(str, tmp_path.glob("*.v")))], capture_output=True, text=True, timeout=60)
     assert (done.returncode, done.stderr) == (0, "")

@@ -66,8 +66,9 @@ def test_installed_command_writes_a_macro(installed, tmp_path):
                            "--out", str(out)], cwd=tmp_path, capture_output=True, text=True, timeout=120,
                           env=environment(installed))
     assert (done.returncode, done.stderr) == (0, "")
-    assert sorted(path.name for path in out.iterdir()) == ["fa_fb_1.v", "rca2_fb.gds", "rca2_fb.lef", "rca2_fb.spice",
-                                                           "rca2_fb.v", "tap.v"]
+    assert sorted(path.name for path in out.iterdir()) == ["blackbox", "fa_fb_1.v", "rca2_fb.gds", "rca2_fb.lef",
+                                                           "rca2_fb.spice", "rca2_fb.v", "tap.v"]
+    assert [path.name for path in (out / "blackbox").iterdir()] == ["rca2_fb.v"]
     assert re.search(r"^MACRO rca2_fb$", (out / "rca2_fb.lef").read_text(), re.M)
     spice = (out / "rca2_fb.spice").read_text()
     assert re.search(r"^\.subckt fa_fb_1\b|^x\S*\s.*\bfa_fb_1\b", spice, re.M | re.I), spice

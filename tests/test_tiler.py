@@ -1,5 +1,6 @@
 import itertools
 import re
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -126,7 +127,7 @@ def test_overlap_and_gap_fail():
 @pytest.mark.parametrize("adder, tie_low", MACROS)
 @pytest.mark.parametrize("bits", [1, 2, 3, 8, 13])
 def test_top_pins_avoid_every_slice_pin_column_and_keep_bus_order(adder, tie_low, bits):
-    found = tiler.plan(adder, bits, tie_low)
+    found = tiler.plan(adder, bits, tie_low, "edge")
     taken = {placed.site + column for placed in found.row.cells if placed.cell in (adder, "tie")
              for column, _ in tiler.pin_columns(placed.cell).values()}
     assert not taken & set(found.channel.top)
@@ -137,7 +138,7 @@ def test_top_pins_avoid_every_slice_pin_column_and_keep_bus_order(adder, tie_low
 @pytest.mark.parametrize("adder, tie_low", MACROS)
 @pytest.mark.parametrize("bits", [1, 2, 8, 16])
 def test_channel_takes_as_many_tracks_as_its_density(adder, tie_low, bits):
-    routing = tiler.plan(adder, bits, tie_low).routing
+    routing = tiler.plan(adder, bits, tie_low, "edge").routing
     assert routing.graph.number_of_edges() == 0
     assert routing.tracks == routing.density
     assert not routing.empty and not routing.doglegs()
@@ -190,11 +191,21 @@ def test_bad_request_is_refused(adder, bits, message):
         tiler.plan(adder, bits)
 
 
+def test_unknown_pin_form_is_refused():
+    with pytest.raises(TilerError, match="unknown pin form 'top': the macros take stack or edge"):
+        tiler.plan("fa_fb_1", 8, pins="top")
+
+
 # views
 
 @pytest.fixture(scope="module")
 def built():
     return {(adder, tie_low): tiler.views(adder, 3, tie_low) for adder, tie_low in MACROS}
+
+
+@pytest.fixture(scope="module")
+def edge():
+    return tiler.views("fa_fb_1", 3, pins="edge")
 
 
 def view(found, suffix):
@@ -243,9 +254,12 @@ def test_schematic_ports_follow_the_lef_pins(built):
     assert ports == ["A[0]", "A[1]", "A[2]", "B[0]", "B[1]", "B[2]", "CI", "S[0]", "S[1]", "S[2]", "CO", "VPWR", "VGND"]
 
 
-def test_verilog_includes_each_model_once(built):
-    text = view(built[("fa_fb_1", True)], ".v")
-    assert re.findall(r'^`include "(\S+)"$', text, re.M) == ["tap.v", "tie.v", "fa_fb_1.v"]
+def test_verilog_includes_nothing_and_the_black_box_holds_the_ports_alone(built):
+    views = built[("fa_fb_1", True)]
+    text, box = views[Path("rca3_fb_ci0.v")], views[Path("blackbox/rca3_fb_ci0.v")]
+    assert "`include" not in text
+    header = text.split(";\n\n", 1)[0] + ";\n"
+    assert box == box.splitlines()[0] + "\n(* blackbox *)\n" + header.split("\n", 1)[1] + "endmodule\n"
 
 
 def test_lef_is_a_block_with_pins_on_their_metal(built):
@@ -266,23 +280,65 @@ def test_lef_antenna_figures_are_the_slice_pins(built):
         assert re.findall(r"(ANTENNA\S+) (\S+) ;", block) == [(keyword, f"{figures[pin][keyword]:.4f}")]
 
 
-def test_size_holds_every_shape(built):
-    found = tiler.plan("fa_cfa_1", 3, False)
-    library = view(built[("fa_cfa_1", False)], ".gds")
-    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
+@pytest.mark.parametrize("adder, tie_low", MACROS)
+def test_stack_form_is_the_row_with_its_rails_on_the_edges(adder, tie_low):
+    found = tiler.plan(adder, 3, tie_low)
+    assert found.height() == row.ROW_HEIGHT
+    assert found.width() == pytest.approx(found.row.sites * row.SITE_WIDTH)
+    assert found.margins() == (0, 0)
+    rails = tiler.rails(found)
+    assert (rails["VGND"][1] + rails["VGND"][3]) / 2 == pytest.approx(0)
+    assert (rails["VPWR"][1] + rails["VPWR"][3]) / 2 == pytest.approx(row.ROW_HEIGHT)
+
+
+def test_edge_form_size_holds_every_shape(edge):
+    found = tiler.plan("fa_fb_1", 3, pins="edge")
+    (x0, y0), (x1, y1) = view(edge, ".gds").top_level()[0].bounding_box()
     assert x0 >= 0 and y0 >= 0 and x1 <= found.width() + 1e-9 and y1 <= found.height() + 1e-9
 
 
-def test_top_pin_labels_are_on_met2_at_the_top_edge(built):
+def stack_labels(library):
+    top = library.top_level()[0]
+    return {text.text: tuple(text.origin) for text in top.labels if (text.layer, text.texttype) == layer("met2.label")}
+
+
+@pytest.mark.parametrize("adder, tie_low", MACROS)
+def test_stack_pins_stand_on_each_slice_access_point(built, adder, tie_low):
+    found = tiler.plan(adder, 3, tie_low)
+    labels = stack_labels(view(built[(adder, tie_low)], ".gds"))
+    cell = tiler.cell_pins(tiler._drawn(adder))
+    expected = {}
+    for bit in range(3):
+        site = found.row.find(f"slice{bit}").site
+        for pin in "ABS":
+            x, y = cell[pin]
+            expected[f"{pin}[{bit}]"] = (pytest.approx(site * row.SITE_WIDTH + x), pytest.approx(y))
+    assert labels == expected
+
+
+def test_stack_pin_shapes_cover_the_via_and_stay_in_the_row(built):
     found = tiler.plan("fa_fb_1", 3, False)
     top = view(built[("fa_fb_1", False)], ".gds").top_level()[0]
-    labels = {text.text: text for text in top.labels if (text.layer, text.texttype) == layer("met2.label")}
+    vias = [polygon.bounding_box() for polygon in top.polygons if (polygon.layer, polygon.datatype) == layer("via")]
+    shapes = tiler.stack_pin_shapes(found)
+    assert len(vias) == len(shapes) == 9
+    for net, (x, y) in tiler.stack_points(found).items():
+        landing, stub = shapes[net]
+        assert landing[0] < x < landing[2] and landing[1] < y < landing[3]
+        assert stub[0] < x < stub[2] and 0 < stub[1] < y < stub[3] < row.ROW_HEIGHT
+        assert sum(1 for (vx0, vy0), (vx1, vy1) in vias if vx0 < x < vx1 and vy0 < y < vy1) == 1
+
+
+def test_edge_pin_labels_are_on_met2_at_the_top_edge(edge):
+    found = tiler.plan("fa_fb_1", 3, pins="edge")
+    labels = stack_labels(view(edge, ".gds"))
     assert sorted(labels) == sorted(found.channel.top.values())
-    assert all(found.height() - 0.2 < text.origin[1] < found.height() for text in labels.values())
+    assert all(found.height() - 0.2 < y < found.height() for _, y in labels.values())
 
 
-def test_gds_holds_the_cells_as_references(built):
-    library = view(built[("fa_fb_1", False)], ".gds")
-    top = library.top_level()[0]
-    assert {reference.cell.name for reference in top.references} == {"tap", "fa_fb_1", "rca3_fb_channel"}
+def test_gds_holds_the_cells_as_references(built, edge):
+    top = view(built[("fa_fb_1", False)], ".gds").top_level()[0]
+    assert {reference.cell.name for reference in top.references} == {"tap", "fa_fb_1"}
     assert isinstance(top.references[0], gdstk.Reference)
+    top = view(edge, ".gds").top_level()[0]
+    assert {reference.cell.name for reference in top.references} == {"tap", "fa_fb_1", "rca3_fb_edge_channel"}

@@ -8,9 +8,9 @@ from irtile.tiler import benchmark
 from irtile.tiler.benchmark import BenchmarkError
 
 
-def record(bits, seconds, start, peak, width=10.0, height=5.0, cells=4, tracks=2):
+def record(bits, seconds, start, peak, width=10.0, height=3.33, cells=4):
     return {"bits": bits, "seconds": seconds, "start_kib": start, "peak_kib": peak, "width": width, "height": height,
-            "cells": cells, "tracks": tracks}
+            "cells": cells}
 
 
 class Clock:
@@ -54,13 +54,13 @@ def test_a_size_that_grew_nothing_gives_no_memory_ratio():
 
 
 def test_table_gives_one_row_a_size():
-    records = [record(8, 0.30612, 50_000, 52_224, 64.32, 7.77, 12, 9),
-               record(32, 1.2319, 51_000, 56_320, 252.48, 17.39, 44, 35)]
+    records = [record(8, 0.30612, 50_000, 52_224, 63.36, 3.33, 12),
+               record(32, 1.2319, 51_000, 56_320, 251.52, 3.33, 44)]
     assert benchmark.table(records) == [
-        "| bits | width (um) | height (um) | cells | channel tracks | time (s) | peak (MiB) | growth (MiB) |",
-        "|---|---|---|---|---|---|---|---|",
-        "| 8 | 64.32 | 7.77 | 12 | 9 | 0.306 | 51.0 | 2.2 |",
-        "| 32 | 252.48 | 17.39 | 44 | 35 | 1.232 | 55.0 | 5.2 |"]
+        "| bits | width (um) | height (um) | cells | time (s) | peak (MiB) | growth (MiB) |",
+        "|---|---|---|---|---|---|---|",
+        "| 8 | 63.36 | 3.33 | 12 | 0.306 | 51.0 | 2.2 |",
+        "| 32 | 251.52 | 3.33 | 44 | 1.232 | 55.0 | 5.2 |"]
 
 
 def test_parsed_reads_the_line_of_figures():
@@ -74,7 +74,7 @@ def test_parsed_reads_the_line_of_figures():
     (json.dumps(record(8, 0.3, 50_000, 52_000)) * 2, "not one line of figures"),
     (json.dumps(record(8, 0.3, 50_000, 52_000)) + "\nwarning\n", "not one line of figures"),
     (json.dumps([8, 0.3, 50_000, 52_000]), "not the fields"),
-    (json.dumps({key: value for key, value in record(8, 0.3, 50_000, 52_000).items() if key != "tracks"}),
+    (json.dumps({key: value for key, value in record(8, 0.3, 50_000, 52_000).items() if key != "cells"}),
      "not the fields"),
     (json.dumps(record(8, 0.0, 50_000, 52_000)), "seconds = 0.0, not a positive number"),
     (json.dumps(record(8, "0.3", 50_000, 52_000)), "seconds = '0.3', not a positive number"),
@@ -130,11 +130,11 @@ def test_a_small_macro_goes_through_its_child(tmp_path, capsys):
     code, out, err = run(tmp_path, capsys, [2])
     assert (code, err, len(held)) == (0, "", 256 << 20)
     lines = out.splitlines()
-    assert lines[0].startswith("fa_fb_1 macros with the carry-in as a pin, at 2 bits")
+    assert lines[0].startswith("fa_fb_1 macros of the stack form with the carry-in as a pin, at 2 bits")
     assert f"the median of {benchmark.REPEATS} builds" in lines[1]
     cells = lines[-1].split(" | ")
-    assert cells[:5] == ["| 2", "17.28", "5.18", "4", "2"]
-    seconds, peak, growth = (float(cell.strip(" |")) for cell in cells[5:])
+    assert cells[:4] == ["| 2", "16.32", "3.33", "4"]
+    seconds, peak, growth = (float(cell.strip(" |")) for cell in cells[4:])
     assert seconds > 0 and 0 < growth < peak < 256
     assert sorted(path.name for path in (tmp_path / "bench" / "rca2_fb").iterdir()) == [
-        "rca2_fb.gds", "rca2_fb.lef", "rca2_fb.spice", "rca2_fb.v"]
+        "blackbox", "rca2_fb.gds", "rca2_fb.lef", "rca2_fb.spice", "rca2_fb.v"]

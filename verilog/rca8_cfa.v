@@ -1,7 +1,4 @@
 // written by python -m irtile.tiler
-`include "tap.v"
-`include "fa_cfa_1.v"
-
 module rca8_cfa (A, B, CI, S, CO, VPWR, VGND);
   input [7:0] A;
   input [7:0] B;

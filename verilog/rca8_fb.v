@@ -1,7 +1,4 @@
 // written by python -m irtile.tiler
-`include "tap.v"
-`include "fa_fb_1.v"
-
 module rca8_fb (A, B, CI, S, CO, VPWR, VGND);
   input [7:0] A;
   input [7:0] B;

@@ -1,8 +1,4 @@
 // written by python -m irtile.tiler
-`include "tap.v"
-`include "tie.v"
-`include "fa_fb_1.v"
-
 module rca8_fb_ci0 (A, B, S, CO, VPWR, VGND);
   input [7:0] A;
   input [7:0] B;

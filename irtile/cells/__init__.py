@@ -26,10 +26,11 @@ def unknown(names):
     return f"unknown cell {found[0]}: irtile draws {', '.join(CELLS)}" if found else None
 
 
-def parser(prog, out, purpose):
+def parser(prog, out, purpose, default=None):
     """The command line of a command that takes cell names, an output folder and a schematics folder."""
     found = argparse.ArgumentParser(prog=prog)
-    found.add_argument("cells", nargs="*", default=list(CELLS), help=f"{purpose} (default: all)")
+    found.add_argument("cells", nargs="*", default=list(CELLS) if default is None else default,
+                       help=f"{purpose} (default: {'all' if default is None else ' '.join(default)})")
     found.add_argument("--out", default=out, type=Path)
     found.add_argument("--schematics", default=schematic.CELLS, type=Path)
     return found

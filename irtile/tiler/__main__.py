@@ -11,7 +11,11 @@ from irtile.views.lef import LefError
 GENERATOR = "written by python -m irtile.tiler"
 
 # the macros of the plan: (adder, carry-in tied low)
-MACROS = (("fa_fb_1", False), ("fa_cfa_1", False), ("fa_fb_1", True))
+MACROS = {"stack": (("fa_fb_1", False), ("fa_cfa_1", False), ("fa_fb_1", True)),
+          "edge": (("fa_fb_1", False),)}
+
+# The edge form is a test structure of the router, which signoff/channels.toml judges by its layout and schematic.
+VIEWS = {"stack": (".gds", ".lef", ".v", ".spice"), "edge": (".gds", ".spice")}
 
 FOLDERS = {".gds": "gds", ".lef": "lef", ".v": "verilog", ".spice": "spice"}
 
@@ -19,20 +23,24 @@ FOLDERS = {".gds": "gds", ".lef": "lef", ".v": "verilog", ".spice": "spice"}
 def report(macro):
     counts = ", ".join(f"{count} {cell}" for cell, count in sorted(macro.counts().items()))
     width, height = macro.width(), macro.height()
-    return (f"{macro.name}: {width:.2f} um by {height:.2f} um, {width * height:.1f} um2, {counts}; "
-            f"{macro.routing.report().split(': ', 1)[1]}")
+    line = f"{macro.name}: {width:.2f} um by {height:.2f} um, {width * height:.1f} um2 of LEF outline, {counts}"
+    if macro.routing:
+        line += f"; {macro.routing.report().split(': ', 1)[1]}"
+    return line
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m irtile.tiler")
     parser.add_argument("--bits", type=int, default=8)
+    parser.add_argument("--pins", choices=MACROS, default="stack")
     parser.add_argument("--out", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
     found, reports = {}, []
     try:
-        for adder, tie_low in MACROS:
-            macro, views = built(adder, args.bits, tie_low, GENERATOR)
-            found.update({Path(FOLDERS[name.suffix]) / name: view for name, view in views.items()})
+        for adder, tie_low in MACROS[args.pins]:
+            macro, views = built(adder, args.bits, tie_low, GENERATOR, pins=args.pins)
+            found.update({Path(FOLDERS[name.suffix]) / name: view for name, view in views.items()
+                          if name.suffix in VIEWS[args.pins]})
             reports.append(report(macro))
         write(found, args.out)
     except (TilerError, tech.TechError, schematic.SchematicError, DrawError, LefError, OSError) as error:

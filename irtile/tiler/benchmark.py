@@ -15,7 +15,7 @@ SIZES = (8, 32, 128)
 REPEATS = 3
 GENERATOR = "written by python -m irtile.tiler.benchmark"
 SUFFIXES = (".gds", ".lef", ".v", ".spice")
-FIELDS = ("bits", "seconds", "start_kib", "peak_kib", "width", "height", "cells", "tracks")
+FIELDS = ("bits", "seconds", "start_kib", "peak_kib", "width", "height", "cells")
 
 # The child runs from the project's root, as the Makefile's commands do, so that it imports these same sources.
 ROOT = Path(__file__).resolve().parents[2]
@@ -59,7 +59,7 @@ def measure(bits, folder):
     peak = resident("VmHWM")
     macro = found[-1]
     return {"bits": bits, "seconds": seconds, "start_kib": start, "peak_kib": peak, "width": macro.width(),
-            "height": macro.height(), "cells": len(macro.instances), "tracks": macro.routing.tracks}
+            "height": macro.height(), "cells": len(macro.instances)}
 
 
 def command(bits, folder):
@@ -104,13 +104,12 @@ def run_size(bits, folder):
 
 
 def table(records):
-    lines = ["| bits | width (um) | height (um) | cells | channel tracks | time (s) | peak (MiB) | growth (MiB) |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| bits | width (um) | height (um) | cells | time (s) | peak (MiB) | growth (MiB) |",
+             "|---|---|---|---|---|---|---|"]
     for record in records:
         growth = record["peak_kib"] - record["start_kib"]
         lines.append(f"| {record['bits']} | {record['width']:.2f} | {record['height']:.2f} | {record['cells']} | "
-                     f"{record['tracks']} | {record['seconds']:.3f} | {record['peak_kib'] / 1024:.1f} | "
-                     f"{growth / 1024:.1f} |")
+                     f"{record['seconds']:.3f} | {record['peak_kib'] / 1024:.1f} | {growth / 1024:.1f} |")
     return lines
 
 
@@ -134,7 +133,7 @@ def comparisons(records):
 
 
 def header(sizes):
-    return [f"{ADDER} macros with the carry-in as a pin, at {', '.join(str(bits) for bits in sizes)} bits, each size "
+    return [f"{ADDER} macros of the stack form with the carry-in as a pin, at {', '.join(str(bits) for bits in sizes)} bits, each size "
             "in a child process of its own.",
             f"Time is the wall time of views and write, the median of {REPEATS} builds. Peak is the child's high-water "
             "resident set (VmHWM) over those builds, and growth is the peak less the resident set after the imports.",

@@ -8,7 +8,7 @@ from irtile import schematic, tech
 from irtile import template as row
 from irtile.access import cell_pins, centred, rect
 from irtile.cells import CELLS, module
-from irtile.primitives import L1M1_MET1, M1M2_MET2
+from irtile.primitives import L1M1_MET1, M1M2_MET2, VIA_STACK
 from irtile.router import draw
 from irtile.views import antenna, lef
 from irtile.router.channel import Channel
@@ -20,14 +20,21 @@ from irtile.tech import layer, rule, snap
 ADDERS = {"fa_fb_1": "fb", "fa_cfa_1": "cfa", "fa_fb_2": "fb2", "fa_hb_1": "hb"}
 
 SLICE_PINS = ("A", "B", "CI", "S", "CO")
-CHANNEL_PINS = ("A", "B", "S")
+BUS_PINS = ("A", "B", "S")
 SUPPLIES = ("VPWR", "VGND")
 BODY = {"VPB": "VPWR", "VNB": "VGND"}
 
-# The row sits one site in from the left and right edges and one met1 pitch up from the bottom edge, so that the
-# cells' n-well and implants and the VGND rail lie inside the outline, and the row's tracks stay on the grid.
+# pin forms: A, B and S on via stacks in place, or in bus order on the top edge over a routed channel
+PIN_FORMS = ("stack", "edge")
+
+# In the edge form the row sits one site in from the left and right edges and one met1 pitch up from the bottom
+# edge, so that the cells' n-well and implants and the VGND rail lie inside the outline, and the row's tracks stay on
+# the grid. The stack form's outline is the row itself.
 MARGIN_X = row.SITE_WIDTH
 MARGIN_Y = row.MET1_PITCH
+
+# The met2 stub of a stack pin runs this far above and below the access point.
+STUB_REACH = row.MET1_PITCH
 
 # boundaries tried between the runs of free columns that the A, B and S buses take
 BOUNDARY_POINTS = 41
@@ -36,8 +43,8 @@ TIE_NET = "carry[0]"
 TIE_HIGH_NET = "tie_high"
 
 
-def macro_name(adder, bits, tie_low=False):
-    return f"rca{bits}_{ADDERS[adder]}" + ("_ci0" if tie_low else "")
+def macro_name(adder, bits, tie_low=False, pins="stack"):
+    return f"rca{bits}_{ADDERS[adder]}" + ("_ci0" if tie_low else "") + ("_edge" if pins == "edge" else "")
 
 
 @cache
@@ -60,7 +67,9 @@ def pin_columns(name):
     return found
 
 
-def check_request(adder, bits):
+def check_request(adder, bits, pins="stack"):
+    if pins not in PIN_FORMS:
+        raise TilerError(f"unknown pin form {pins!r}: the macros take {' or '.join(PIN_FORMS)}")
     if adder not in ADDERS:
         raise TilerError(f"unknown adder {adder}: the macros take {', '.join(ADDERS)}")
     if adder not in CELLS:
@@ -100,7 +109,7 @@ def top_pins(free, bottom, bits, points=BOUNDARY_POINTS):
     The two boundaries between the runs are taken from a grid over the free columns, and the pair that gives the
     least density wins, then the least trunk length, then the leftmost.
     """
-    order = [[f"{pin}[{bit}]" for bit in range(bits)] for pin in CHANNEL_PINS]
+    order = [[f"{pin}[{bit}]" for bit in range(bits)] for pin in BUS_PINS]
     if 3 * bits > len(free):
         raise TilerError(f"{3 * bits} top pins need {3 * bits} free columns, and the channel has {len(free)}")
     grid = sorted({round(len(free) * index / (points - 1)) for index in range(points)})
@@ -124,19 +133,26 @@ class Macro:
     adder: str
     bits: int
     tie_low: bool
+    pins: str
     row: object
     instances: list
     ports: list
-    channel: object
-    routing: object
+    channel: object = None
+    routing: object = None
 
     def slices(self):
         return [self.row.find(f"slice{bit}") for bit in range(self.bits)]
 
+    def margins(self):
+        """(x, y) of the row's origin within the outline."""
+        return (MARGIN_X, MARGIN_Y) if self.pins == "edge" else (0, 0)
+
     def width(self):
-        return snap(2 * MARGIN_X + self.row.sites * row.SITE_WIDTH)
+        return snap(2 * self.margins()[0] + self.row.sites * row.SITE_WIDTH)
 
     def height(self):
+        if self.pins == "stack":
+            return row.ROW_HEIGHT
         return snap(MARGIN_Y + row.ROW_HEIGHT + draw.height(self.routing.tracks))
 
     def counts(self):
@@ -174,17 +190,28 @@ def channel_pins(placed_row, adder, bits):
     found = {}
     for bit in range(bits):
         site = placed_row.find(f"slice{bit}").site
-        for pin in CHANNEL_PINS:
+        for pin in BUS_PINS:
             column, y = columns[pin]
             found[site + column] = (f"{pin}[{bit}]", y)
     return found
 
 
-def plan(adder, bits, tie_low=False):
-    """The macro's row, connection list and routed channel, before anything is drawn."""
-    check_request(adder, bits)
-    sizes = {name: sites(name) for name in (adder, TAP, TIE, DECAP, FILL)}
+def ports(bits, tie_low):
+    found = [f"A[{bit}]" for bit in range(bits)] + [f"B[{bit}]" for bit in range(bits)]
+    found += [] if tie_low else ["CI"]
+    return found + [f"S[{bit}]" for bit in range(bits)] + ["CO", *SUPPLIES]
+
+
+def plan(adder, bits, tie_low=False, pins="stack"):
+    """The macro's row and connection list, and in the edge form its routed channel, before anything is drawn."""
+    check_request(adder, bits, pins)
+    name = macro_name(adder, bits, tie_low, pins)
+    sizes = {cell: sites(cell) for cell in (adder, TAP, TIE, DECAP, FILL)}
     items = ([("tie0", TIE)] if tie_low else []) + [(f"slice{bit}", adder) for bit in range(bits)]
+    if pins == "stack":
+        placed_row = place(items, sizes)
+        return Macro(name, adder, bits, tie_low, pins, placed_row, connections(placed_row, adder, bits, tie_low),
+                     ports(bits, tie_low))
 
     # The top pins take only columns that hold no pin of a slice or of the tie, and the row grows until it has
     # enough of them.
@@ -200,25 +227,24 @@ def plan(adder, bits, tie_low=False):
 
     bottom = {column: net for column, (net, _) in channel_pins(placed_row, adder, bits).items()}
     top = top_pins(free, bottom, bits)
-    channel = Channel(macro_name(adder, bits, tie_low), placed_row.sites, top, bottom)
-    routing = route(channel)
-
-    ports = [f"A[{bit}]" for bit in range(bits)] + [f"B[{bit}]" for bit in range(bits)]
-    ports += [] if tie_low else ["CI"]
-    ports += [f"S[{bit}]" for bit in range(bits)] + ["CO", *SUPPLIES]
-    return Macro(macro_name(adder, bits, tie_low), adder, bits, tie_low, placed_row,
-                 connections(placed_row, adder, bits, tie_low), ports, channel, routing)
+    channel = Channel(name, placed_row.sites, top, bottom)
+    return Macro(name, adder, bits, tie_low, pins, placed_row, connections(placed_row, adder, bits, tie_low),
+                 ports(bits, tie_low), channel, route(channel))
 
 
 def _x(macro, site, x=0):
-    return snap(MARGIN_X + site * row.SITE_WIDTH + x)
+    return snap(macro.margins()[0] + site * row.SITE_WIDTH + x)
+
+
+def _y(macro, y=0):
+    return snap(macro.margins()[1] + y)
 
 
 def pin_point(macro, instance, pin):
     """The access point of one cell pin in the macro's coordinates."""
     placed = macro.row.find(instance)
     x, y = cell_pins(_drawn(placed.cell))[pin]
-    return _x(macro, placed.site, x), snap(MARGIN_Y + y)
+    return _x(macro, placed.site, x), _y(macro, y)
 
 
 def _landing(cell, x, y):
@@ -257,7 +283,7 @@ def jumpers(macro):
 def top_pin_shapes(macro):
     """{net: [(x0, y0, x1, y1)]} of each top pin's met2, from the edge down to its trunk's via1 landing."""
     routing = macro.routing
-    base = snap(MARGIN_Y + row.ROW_HEIGHT)
+    base = _y(macro, row.ROW_HEIGHT)
     top = macro.height()
     half = rule("m2.1") / 2
     found = {}
@@ -269,11 +295,24 @@ def top_pin_shapes(macro):
     return found
 
 
+def stack_points(macro):
+    """{net: (x, y)} of the access point of each slice's A, B and S."""
+    return {f"{pin}[{bit}]": pin_point(macro, f"slice{bit}", pin) for bit in range(macro.bits) for pin in BUS_PINS}
+
+
+def stack_pin_shapes(macro):
+    """{net: [(x0, y0, x1, y1)]} of each stack pin's met2: the M1M2_PR landing and a stub along the column."""
+    half = rule("m2.1") / 2
+    return {net: [(snap(x - M1M2_MET2[0]), snap(y - M1M2_MET2[1]), snap(x + M1M2_MET2[0]), snap(y + M1M2_MET2[1])),
+                  (snap(x - half), snap(y - STUB_REACH), snap(x + half), snap(y + STUB_REACH))]
+            for net, (x, y) in stack_points(macro).items()}
+
+
 def rails(macro):
     """{supply: (x0, y0, x1, y1)} of the row's met1 rails."""
     x0, x1 = _x(macro, 0), _x(macro, macro.row.sites)
     half = row.RAIL_WIDTH / 2
-    return {supply: (x0, snap(MARGIN_Y + y - half), x1, snap(MARGIN_Y + y + half))
+    return {supply: (x0, _y(macro, y - half), x1, _y(macro, y + half))
             for supply, y in (("VGND", 0), ("VPWR", row.ROW_HEIGHT))}
 
 
@@ -283,19 +322,34 @@ def _label(cell, name, text, x, y):
 
 
 def layout(macro):
-    """The macro as a GDS library, with the row's cells and the channel as references."""
+    """The macro as a GDS library, with the row's cells, and in the edge form the channel, as references."""
     names = sorted({placed.cell for placed in macro.row.cells})
     cells = {name: _drawn(name) for name in names}
     top = gdstk.Cell(macro.name)
     for placed in macro.row.cells:
-        top.add(gdstk.Reference(cells[placed.cell], (_x(macro, placed.site), MARGIN_Y)))
+        top.add(gdstk.Reference(cells[placed.cell], (_x(macro, placed.site), _y(macro))))
+    library = gdstk.Library(macro.name, unit=1e-6, precision=1e-9)
+    library.add(top, *cells.values())
 
-    # channel, with each bottom branch ending on its slice pin
-    bottom = {column: snap(y - row.ROW_HEIGHT)
-              for column, (_, y) in channel_pins(macro.row, macro.adder, macro.bits).items()}
-    height = draw.height(macro.routing.tracks)
-    channel = draw.channel_cell(macro.routing, f"{macro.name}_channel", bottom, height, top_stack=False)
-    top.add(gdstk.Reference(channel, (MARGIN_X, snap(MARGIN_Y + row.ROW_HEIGHT))))
+    if macro.pins == "stack":
+        shapes = stack_pin_shapes(macro)
+        for net, (x, y) in stack_points(macro).items():
+            for name, (half_x, half_y) in VIA_STACK:
+                centred(top, name, x, y, half_x, half_y)
+            x0, y0, x1, y1 = shapes[net][1]
+            rect(top, "met2", x0, y0, x1, y1)
+            _label(top, "met2.label", net, x, y)
+    else:
+        # channel, with each bottom branch ending on its slice pin
+        bottom = {column: snap(y - row.ROW_HEIGHT)
+                  for column, (_, y) in channel_pins(macro.row, macro.adder, macro.bits).items()}
+        height = draw.height(macro.routing.tracks)
+        channel = draw.channel_cell(macro.routing, f"{macro.name}_channel", bottom, height, top_stack=False)
+        top.add(gdstk.Reference(channel, (MARGIN_X, _y(macro, row.ROW_HEIGHT))))
+        library.add(channel)
+        for net, shapes in top_pin_shapes(macro).items():
+            x0, _, x1, y1 = shapes[0]
+            _label(top, "met2.label", net, (x0 + x1) / 2, y1 - rule("m2.1") / 2)
 
     # carry track
     for net, (x0, y0, x1, y1) in jumpers(macro):
@@ -306,15 +360,8 @@ def layout(macro):
         if net in ("CI", "CO"):
             _label(top, "met1.label", net, x0 + L1M1_MET1[0] if net == "CO" else x1 - L1M1_MET1[0], (y0 + y1) / 2)
 
-    # port labels
-    for net, shapes in top_pin_shapes(macro).items():
-        x0, _, x1, y1 = shapes[0]
-        _label(top, "met2.label", net, (x0 + x1) / 2, y1 - rule("m2.1") / 2)
     for supply, (x0, y0, x1, y1) in rails(macro).items():
         _label(top, "met1.label", supply, (x0 + x1) / 2, (y0 + y1) / 2)
-
-    library = gdstk.Library(macro.name, unit=1e-6, precision=1e-9)
-    library.add(top, channel, *cells.values())
     return library
 
 
@@ -351,18 +398,20 @@ def _bus(ports):
     return found
 
 
+DIRECTIONS = {"A": "input", "B": "input", "CI": "input", "S": "output", "CO": "output"}
+
+
+def _header(macro):
+    ports = _bus(macro.ports)
+    lines = [f"module {macro.name} ({', '.join(name for name, _ in ports)});"]
+    for name, width in ports:
+        lines.append(f"  {DIRECTIONS.get(name, 'inout')} {f'[{width - 1}:0] ' if width else ''}{name};")
+    return lines
+
+
 def verilog(macro, generator):
     """The macro's structural Verilog, written from the connection list."""
-    ports = _bus(macro.ports)
-    direction = {"A": "input", "B": "input", "CI": "input", "S": "output", "CO": "output"}
-
-    # Each cell's model is included from the macro's own folder, where irtile's views put it, so that a simulator
-    # given this one file finds every module. OpenSTA and OpenROAD skip the lines and take the cells from Liberty.
-    lines = [f"// {generator}", *(f'`include "{cell}.v"' for cell in used_cells(macro)), "",
-             f"module {macro.name} ({', '.join(name for name, _ in ports)});"]
-    for name, width in ports:
-        kind = direction.get(name, "inout")
-        lines.append(f"  {kind} {f'[{width - 1}:0] ' if width else ''}{name};")
+    lines = [f"// {generator}", *_header(macro)]
     carries = [net for _, _, nets in macro.instances for net in nets.values() if net.startswith("carry[")]
     bits = sorted({int(net[6:-1]) for net in carries})
     lines.append("")
@@ -379,6 +428,11 @@ def verilog(macro, generator):
     return "\n".join(lines)
 
 
+def blackbox(macro, generator):
+    """The macro's ports alone, for synthesis and for a block that reads the macro as a hard macro."""
+    return "\n".join([f"// {generator}", "(* blackbox *)", *_header(macro), "endmodule", ""])
+
+
 def _rectangle(name, box):
     number, datatype = layer(name)
     return gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype)
@@ -386,7 +440,8 @@ def _rectangle(name, box):
 
 def pin_shapes(macro):
     """{port: [(metal, (x0, y0, x1, y1))]} of every port of the macro."""
-    found = {net: [("met2", box) for box in boxes] for net, boxes in top_pin_shapes(macro).items()}
+    signals = stack_pin_shapes(macro) if macro.pins == "stack" else top_pin_shapes(macro)
+    found = {net: [("met2", box) for box in boxes] for net, boxes in signals.items()}
     found.update({net: [("met1", box)] for net, box in jumpers(macro) if net in ("CI", "CO")})
     found.update({supply: [("met1", box)] for supply, box in rails(macro).items()})
     return {port: found[port] for port in macro.ports}
@@ -419,22 +474,22 @@ def _cell_metal(name, metal):
 def obstructions(macro, library, shapes):
     """{metal: [polygon]} of all metal that no pin shape holds.
 
-    Each cell's metal is merged once and copied to its places, and only the channel and the carry track are merged
-    across the macro, so the cost grows with the bits and not with their square.
+    Each cell's metal is merged once and copied to its places, and only the top cell's own wiring and the channel
+    are merged across the macro, so the cost grows with the bits and not with their square.
     """
     top = next(cell for cell in library.cells if cell.name == macro.name)
-    channel = next(cell for cell in library.cells if cell.name == f"{macro.name}_channel")
-    origin = (MARGIN_X, snap(MARGIN_Y + row.ROW_HEIGHT))
+    channel = [cell for cell in library.cells if cell.name == f"{macro.name}_channel"]
+    origin = (MARGIN_X, _y(macro, row.ROW_HEIGHT))
     found = {}
     for metal in ("li1", "met1", "met2"):
         wanted = layer(metal)
         wired = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == wanted]
-        wired += [polygon.copy().translate(*origin) for polygon in channel.polygons
+        wired += [polygon.copy().translate(*origin) for cell in channel for polygon in cell.polygons
                   if (polygon.layer, polygon.datatype) == wanted]
         pins = [_rectangle(metal, box) for boxes in shapes.values() for one, box in boxes if one == metal]
         found[metal] = gdstk.boolean(gdstk.boolean(wired, [], "or"), pins, "not")
         for placed in macro.row.cells:
-            found[metal] += [polygon.copy().translate(_x(macro, placed.site), MARGIN_Y)
+            found[metal] += [polygon.copy().translate(_x(macro, placed.site), _y(macro))
                              for polygon in _cell_metal(placed.cell, metal)]
     return found
 
@@ -465,20 +520,21 @@ def abstract(macro, library, generator):
     return "\n".join(lines)
 
 
-def views(adder, bits, tie_low=False, generator="written by irtile macro", models=False):
-    """{file name: view} of one macro: its GDS, LEF, structural Verilog and schematic, and with models the function
-    model of each cell that the Verilog includes."""
-    return built(adder, bits, tie_low, generator, models)[1]
+def views(adder, bits, tie_low=False, generator="written by irtile macro", models=False, pins="stack"):
+    """{file name: view} of one macro: its GDS, LEF, structural Verilog, black-box module and schematic, and with
+    models the function model of each cell that the Verilog instantiates."""
+    return built(adder, bits, tie_low, generator, models, pins)[1]
 
 
-def built(adder, bits, tie_low=False, generator="written by irtile macro", models=False):
+def built(adder, bits, tie_low=False, generator="written by irtile macro", models=False, pins="stack"):
     """The macro's plan and its views."""
     tech.check_kit()
-    macro = plan(adder, bits, tie_low)
+    macro = plan(adder, bits, tie_low, pins)
     library = layout(macro)
     found = {Path(f"{macro.name}.gds"): library,
              Path(f"{macro.name}.lef"): abstract(macro, library, generator),
              Path(f"{macro.name}.v"): verilog(macro, generator),
+             Path("blackbox") / f"{macro.name}.v": blackbox(macro, generator),
              Path(f"{macro.name}.spice"): netlist(macro, generator)}
     if models:
         found.update({Path(f"{cell}.v"): (schematic.CELLS / f"{cell}.v").read_text() for cell in used_cells(macro)})

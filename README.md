@@ -48,7 +48,18 @@ The areas of fa_fb_1 and fa_cfa_1 are the figures `fa_fb_1.area_um2` and `fa_cfa
 
 The router reaches a pin from met2 through the platform's two default vias stacked on its access point, L1M1_PR and M1M2_PR of the sky130hs technology LEF. Every pin of every cell keeps room for both met1 landings, 0.29 um by 0.23 um and 0.32 um by 0.26 um, with m1.2 around them. Cell met1 of another net may pass the pin on the next track as a 0.14 um wire, but no mcon landing of it may lie beside the pin. Met1 of the pin's own net may run through the access point, where the landing merges with it, and the LEF then lists that met1 with the pin. The build refuses a cell that breaks this.
 
-`python -m irtile.access`, which `make` runs with the cells, draws a test cell for each pin of every drawn cell. The cell sits between two taps with L1M1_PR, M1M2_PR and a met2 wire from the access point to 0.48 um past the top edge, labelled with the pin's name. `signoff run signoff/access.toml` holds the 14 test cells to the kit's KLayout deck, Magic's rules and LVS against the cell's schematic with its wells on the rails.
+`python -m irtile.access`, which `make cells` runs after the cells, draws a test cell for each pin of every drawn cell that is not an adder. The cell sits between two taps with L1M1_PR, M1M2_PR and a met2 wire from the access point to 0.48 um (`MET2_REACH`) past the top edge, labelled with the pin's name. A cell added to the library gets its test cells with no change to the command. An adder, which is any cell that the tiler takes as a slice, gets none, and naming one on the command line is an error.
+
+| test cell | cell | pin on the via stack |
+|---|---|---|
+| access_inv_2_A | inv_2 | A |
+| access_inv_2_Y | inv_2 | Y |
+| access_tie_HI | tie | HI |
+| access_tie_LO | tie | LO |
+
+`signoff run signoff/access.toml` holds the test cells to the kit's KLayout deck, Magic's rules and LVS against the cell's schematic with its wells on the rails. Each test cell also has a spec row on its height, named after the cell and pin (`inv_2_A_height` and so on). The height is that of the bounding box, from the bottom of the VGND rail to the end of the met2 wire, so it must be the 3.33 um row, half of the 0.48 um rail and `MET2_REACH`, 4.05 um in all. A test cell whose wire falls short of the reach, or whose metal leaves that box, fails its row. signoff 1.6c still leaves the spec check open, because for the analog kind it counts only rows that a bench measures, and the `tool:` row `access:spec:run` of `signoff/pending` records this.
+
+The adders' pins have no test cells because the macros hold them. Each macro draws L1M1_PR, M1M2_PR and a met2 stub on the access point of every slice's A, B and S, and those stacks are the macro's pins, so drc and lvs of the macros in `signoff/irtile.toml` judge adder pin access in the form that a block's router meets. CI and CO are joined inside the macro by met1 jumpers on the carry track, and the router reaches only the first CI, where it is a pin, and the last CO, at the macro's edges.
 
 ## Channel router
 
@@ -114,44 +125,75 @@ Routing and drawing together took 8.5 times as long for 1,000 columns as for 100
 
 ### Row
 
-The macro is one row of the template with a channel above it. The row starts with a tap, and the slices follow in bit order. A tap goes in before any slice that would otherwise end more than 60 sites past the last tap, and a closing tap ends the row when its end lies more than 15 um from the nearest tap's centre. In rca8_fb_ci0 the tie cell stands between the first tap and slice 0. A row made wider than its cells, which happens only when the top pins need more columns than the row gives, takes decap_6 cells from the last slice while six sites are left, fill_1 in the rest and the closing tap on its last site. None of the three macros has such a gap.
+The macro is one row of the template. Its outline is the row, 3.33 um high and a whole number of 0.48 um sites wide, with the VGND and VPWR rails on its bottom and top edges like any cell. The row starts with a tap, and the slices follow in bit order. A tap goes in before any slice that would otherwise end more than 60 sites past the last tap, and a closing tap ends the row when its end lies more than 15 um from the nearest tap's centre. In rca8_fb_ci0 the tie cell stands between the first tap and slice 0.
 
 Each slice's CO joins the next slice's CI through a met1 jumper on the carry track, track 4, with an L1M1_PR landing on each pin. CI is a met1 pin from the left edge to slice 0's CI on the same track, and CO a met1 pin from the last slice's CO to the right edge. In rca8_fb_ci0 the jumper runs from the tie cell's LO to slice 0's CI instead.
 
-The row sits one site in from the left and right edges and one met1 pitch up from the bottom edge, so that the n-well, the implants and the VGND rail lie inside the outline and the row's tracks stay on the platform's grid.
+### Pins
 
-### Channel and pins
+Each slice's A, B and S stays where the slice has it. The tiler stacks L1M1_PR and M1M2_PR of the sky130hs technology LEF on the slice's access point and adds a met2 stub 0.14 um wide along the column, 0.37 um above and below the point. The M1M2_PR landing and the stub are the pin, so the block's router makes the connections.
 
-The channel router joins each slice's A, B and S to a met2 pin on the macro's top edge. The top pins are in bus order from left to right, A[0] to A[N-1], then B, then S. They take only columns that hold no pin of a slice or of the tie cell, so no column has a pin on both sides, the channel has no vertical constraint and every net has two pins. Each bus spreads evenly over a run of such columns, and the two boundaries between the runs are taken from a grid of 41 points each, as the pair that gives the least density, then the least trunk length. The density of a top edge in bus order is at least N, since at the boundary between the A and B runs every A net whose slice lies right of it and every B and S net whose slice lies left of it crosses, so the channel's height grows with N.
-
-| pin | layer | edge |
+| pin | layer | place |
 |---|---|---|
-| A[0] to A[N-1], B[0] to B[N-1], S[0] to S[N-1] | met2 | top |
-| CI (rca8_fb and rca8_cfa only) | met1 | left, carry track |
-| CO | met1 | right, carry track |
-| VPWR, VGND | met1 | the row's rails |
+| A[i], B[i], S[i] | met2 | over slice i's access point |
+| CI (rca8_fb and rca8_cfa only) | met1 | left edge, carry track |
+| CO | met1 | right edge, carry track |
+| VPWR, VGND | met1 | top and bottom rails |
+
+A slice's access points, in um from the slice's lower left corner, lie on the 0.48 um met2 pitch and the 0.37 um met1 tracks:
+
+| adder | A | B | S |
+|---|---|---|---|
+| fa_fb_1 | 1.20, 1.665 | 3.60, 2.035 | 6.48, 0.555 |
+| fa_cfa_1 | 1.20, 2.035 | 5.52, 2.035 | 6.96, 0.555 |
+
+### Edge form
+
+`--pins edge` keeps the earlier form for a block that wants the A, B and S buses in bus order on the top edge. A channel above the row, routed by the channel router, joins each slice pin to a met2 pin on the top edge. The top pins take only columns that hold no pin of a slice or of the tie cell, so the channel has no vertical constraint, and each bus spreads evenly over a run of such columns, with the two boundaries between the runs taken from a grid of 41 points as the pair that gives the least density, then the least trunk length. The row sits one site in from the left and right edges and one met1 pitch up from the bottom edge. The density of a top edge in bus order is at least N, so the channel's height grows with N. A row made wider than its cells, which happens only when the top pins need more columns than the row gives, takes decap_6 cells from the last slice while six sites are left and fill_1 in the rest.
+
+`make channels` builds rca8_fb_edge, whose slices and connection list are rca8_fb's, and `signoff/channels.toml` holds it to drc, lvs, pex and the spec row `rca8_fb_edge_height`.
 
 ### Figures
 
-`python -m irtile.tiler`, which `make` runs as `make macros`, printed these at commit d61e630. The width and height are the LEF outline.
+`python -m irtile.tiler` and `python -m irtile.tiler --pins edge`, which `make` runs, printed these at commit COMMIT. The area is the LEF outline, which is the figure that a floorplan spends. `signoff run` prints `area_um2` as the layout's bounding box instead, which takes in the outer halves of the rails and the n-well and implants past the row's ends (242.85 um2 for rca8_fb).
 
-| macro | width (um) | height (um) | area (um2) | cells | channel density | channel tracks |
-|---|---|---|---|---|---|---|
-| rca8_fb | 64.32 | 7.77 | 499.8 | 8 fa_fb_1, 4 tap | 9 | 9 |
-| rca8_cfa | 68.16 | 7.77 | 529.6 | 8 fa_cfa_1, 4 tap | 9 | 9 |
-| rca8_fb_ci0 | 65.76 | 7.77 | 511.0 | 8 fa_fb_1, 4 tap, 1 tie | 9 | 9 |
+| macro | width (um) | height (um) | area (um2) | cells | before (um2) |
+|---|---|---|---|---|---|
+| rca8_fb | 63.36 | 3.33 | 211.0 | 8 fa_fb_1, 4 tap | 499.8 |
+| rca8_cfa | 67.20 | 3.33 | 223.8 | 8 fa_cfa_1, 4 tap | 529.6 |
+| rca8_fb_ci0 | 64.80 | 3.33 | 215.8 | 8 fa_fb_1, 4 tap, 1 tie | 511.0 |
+| rca8_fb_edge | 64.32 | 7.77 | 499.8 | 8 fa_fb_1, 4 tap | |
 
-The channel is 4.07 um of each macro's 7.77 um height, more than the row's 3.33 um.
+The last column gives the earlier form's LEF outline at commit d61e630, whose 4.07 um channel was the most of its 7.77 um height.
 
 ### Views
 
-The tiler writes each macro's GDS with its cells and its channel as references, a LEF, a structural Verilog netlist and a SPICE schematic. The Verilog and the schematic come from the tiler's own connection list, never from the layout. The schematic holds the subcircuits of the cells that it uses, and the Verilog includes each cell's model from its own folder, where `verilog/` holds them. OpenSTA and OpenROAD skip those include lines and take the cells from Liberty.
+The tiler writes each macro's GDS with its cells as references, a LEF, a structural Verilog netlist, a black-box Verilog module and a SPICE schematic. The Verilog, the black-box and the schematic come from the tiler's own connection list, never from the layout. The schematic holds the subcircuits of the cells that it uses. The structural Verilog instantiates the cells and includes nothing, so `verilog/` reads as one set, and the black-box module in `verilog/blackbox/` gives synthesis the macro's ports alone.
 
-The LEF is CLASS BLOCK with no site. Each pin's shape lies on its own metal, and the rest of the li1, met1 and met2 is an obstruction with the pin shapes cut out, so that a router reaches every pin. Each macro pin carries the antenna figures of the cell pins on its net.
+The LEF is CLASS BLOCK with no site. Each pin's shape lies on its own metal, and the rest of the li1, met1 and met2 is an obstruction with the pin shapes cut out. Each macro pin carries the antenna figures of the cell pins on its net.
 
-`signoff/irtile.toml` lists the three macros with `row = false`. Their LEF, Verilog and schematic are committed in `lef/`, `verilog/` and `spice/`, and the rebuilt check compares them with a fresh build. The macros' Liberty cells come from OpenSTA's `write_timing_model` in a later issue, and until then their liberty and arcs items stand in `signoff/pending`.
+`signoff/irtile.toml` lists the three macros with `row = false`, and gives the logic check each macro's Verilog with the models of its cells. Their LEF, Verilog, black-box and schematic are committed in `lef/`, `verilog/`, `verilog/blackbox/` and `spice/`, and the rebuilt check compares them with a fresh build. The macros' Liberty cells come from OpenSTA's `write_timing_model` in a later issue, and until then their liberty and arcs items stand in `signoff/pending`.
 
-The fault `carry_jumper_dropped` leaves out the jumper between slices 3 and 4, and the faults check expects lvs of rca8_fb to fail.
+| fault | change | must fail |
+|---|---|---|
+| carry_jumper_dropped | no jumper between slices 3 and 4 | lvs of rca8_fb |
+| a_pin_via_dropped | no via1 in the stack of A[5] | lvs of rca8_fb |
+| access_one_landing | the access check keeps room for L1M1_PR alone, and the adders widen their met1 routes | drc of rca8_fb_edge, in `signoff/channels.toml` |
+
+### In a block
+
+A block uses a macro as a hard macro, placed like a wide cell.
+
+| item | rule |
+|---|---|
+| grid | x a multiple of 0.48 um and y on a row boundary, so that the pins meet the met2 tracks and the rails meet the rows |
+| orientation | R0 on a row whose bottom rail is VGND, MX on a flipped row |
+| power | the platform's macro grid joins met4 to met5 only, so its `pdn.tcl` needs `add_pdn_connect -grid {CORE_macro_grid_1} -layers {met1 met4}` for the met4 straps to drop via stacks onto the rails |
+| taps | `tapcell ... -halo_width_x 0 -halo_width_y 0` in the platform's tapcell script, and `MACRO_PLACE_HALO = 0 0` in the block's config.mk |
+| synthesis | `verilog/blackbox/NAME.v` with the block's sources |
+| timing | none yet: until the macro's Liberty exists, a block cannot time through the macro |
+
+The power, tap and orientation lines come from trials of the installed flow that the plan, irtile architecture, records in its section Tiler, and the project's routed block has not run them yet. A wrong orientation lays VGND on the VDD followpin, and neither pdngen nor the flow's power check reports it, while the LVS of the routed check does. The platform's tapcell cuts a macro with OpenROAD's default halo of 2 um, which in those trials cut three rows around a one-row stand-in macro of this form (681 um2 for a 211 um2 outline) and left short row stubs untapped, where an earlier trial found Magic latch-up errors. With a halo of 0 the same trial cut one row and kept every tap row whole.
 
 ### Installed command
 
@@ -159,8 +201,9 @@ The fault `carry_jumper_dropped` leaves out the jumper between slices 3 and 4, a
 
 | command | does |
 |---|---|
-| `irtile macro --adder CELL --bits N --out DIR` | writes the macro's GDS, LEF, Verilog and schematic into DIR, with the function model of each cell that its Verilog includes |
+| `irtile macro --adder CELL --bits N --out DIR` | writes the macro's GDS, LEF, Verilog, black-box and schematic into DIR, with the function model of each cell that its Verilog instantiates |
 | `irtile macro --adder CELL --bits N --tie-ci-low --out DIR` | the same, with the carry-in tied low and no CI pin |
+| `irtile macro --adder CELL --bits N --pins edge --out DIR` | the same in the edge form, named with `_edge` |
 
 CELL is fa_fb_1 or fa_cfa_1, and the macro is named rcaN_fb or rcaN_cfa, with `_ci0` when the carry-in is tied low. An unknown adder, an adder of the plan with no layout yet (fa_fb_2 and fa_hb_1), a bit count that is not a whole number of 1 or more, and an output folder that cannot be written each stop the command with status 1 and one line that names the input, and leave no view in the folder.
 
@@ -186,12 +229,12 @@ The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_RO
 |---|---|
 | `make` | installs the Python dependencies into `build/venv`, builds every view into `build/`, runs `signoff run` and prints `signoff/pending` |
 | `make test` | installs the Python dependencies and runs pytest |
-| `make views` | builds the LEF, Liberty, Verilog and macro schematic views and copies them into `lef/`, `lib/`, `verilog/` and `spice/`, where they are committed |
+| `make views` | builds the LEF, Liberty, Verilog, black-box and macro schematic views and copies them into `lef/`, `lib/`, `verilog/`, `verilog/blackbox/` and `spice/`, where they are committed |
 | `make lef` | builds the cells and the macros and copies their LEF into `lef/` |
 | `make regression` | runs the adders' transition regression and its fresh-session check, and writes `build/reports/transitions.md` |
 | `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md` and `reports/paper.md` |
 | `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a run, and prints the ratio |
-| `make channels` | frames and routes the router's test channels into `build/channels/` |
+| `make channels` | frames and routes the router's test channels, and builds rca8_fb_edge, into `build/channels/` |
 | `make bench-router` | times the router on random channels of 100, 1,000 and 10,000 columns, and prints the ratios |
 | `make macros` | builds the three 8-bit macros into `build/` |
 | `make bench-tiler` | times the tiler on the fa_fb_1 macro at 8, 32 and 128 bits, and prints the ratios |
@@ -213,7 +256,8 @@ Each stage prints its wall time. `.ci/run` installs what it needs and runs `make
 | extracted netlist | `signoff extract`, into `build/extracted/` | no |
 | test channel GDS, schematic and connection list | `python -m irtile.router.frame`, into `build/channels/` | no; the channel files are committed in `tests/cases/channels/` |
 | macro GDS | `python -m irtile.tiler`, into `build/gds/` | no |
-| macro LEF and Verilog | `python -m irtile.tiler`, into `build/lef/` and `build/verilog/` | `lef/` and `verilog/`, by `make views` |
+| macro LEF, Verilog and black-box | `python -m irtile.tiler`, into `build/lef/`, `build/verilog/` and `build/verilog/blackbox/` | `lef/`, `verilog/` and `verilog/blackbox/`, by `make views` |
+| edge form GDS and schematic | `python -m irtile.tiler --pins edge`, into `build/channels/` | no |
 | macro schematic | `python -m irtile.tiler`, into `build/spice/` | `spice/`, by `make views` |
 | Liberty | `python -m irtile.characterise` and `python -m irtile.views.liberty`, into `build/lib/` | `lib/`, by `make views` |
 | Verilog | `python -m irtile.views.verilog`, the function model with a specify block from the tt Liberty, into `build/verilog/` | `verilog/`, by `make views` |

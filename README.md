@@ -155,7 +155,7 @@ A slice's access points, in um from the slice's lower left corner, lie on the 0.
 
 ### Figures
 
-`python -m irtile.tiler` and `python -m irtile.tiler --pins edge`, which `make` runs, printed these at commit COMMIT. The area is the LEF outline, which is the figure that a floorplan spends. `signoff run` prints `area_um2` as the layout's bounding box instead, which takes in the outer halves of the rails and the n-well and implants past the row's ends (242.85 um2 for rca8_fb).
+`python -m irtile.tiler` and `python -m irtile.tiler --pins edge`, which `make` runs, printed these at commit f568e41. The area is the LEF outline, which is the figure that a floorplan spends. `signoff run` prints `area_um2` as the layout's bounding box instead, which takes in the outer halves of the rails and the n-well and implants past the row's ends (242.85 um2 for rca8_fb).
 
 | macro | width (um) | height (um) | area (um2) | cells | before (um2) |
 |---|---|---|---|---|---|
@@ -209,15 +209,15 @@ CELL is fa_fb_1 or fa_cfa_1, and the macro is named rcaN_fb or rcaN_cfa, with `_
 
 ### Benchmark
 
-`make bench-tiler` builds the fa_fb_1 macro at 8, 32 and 128 bits, each size in its own process, three times, and prints the median wall time of building and writing the views, the peak resident set and its growth over the resident set after the imports. On commit d61e630, pinned to one core with `taskset -c 5 build/venv/bin/python -m irtile.tiler.benchmark`, it printed:
+`make bench-tiler` builds the fa_fb_1 macro of the stack form at 8, 32 and 128 bits, each size in its own process, three times, and prints the median wall time of building and writing the views, the peak resident set and its growth over the resident set after the imports. On commit f568e41, pinned to one core with `taskset -c 5 build/venv/bin/python -m irtile.tiler.benchmark`, it printed:
 
-| bits | width (um) | height (um) | cells | channel tracks | time (s) | peak (MiB) | growth (MiB) |
-|---|---|---|---|---|---|---|---|
-| 8 | 64.32 | 7.77 | 12 | 9 | 0.173 | 50.8 | 1.6 |
-| 32 | 252.48 | 17.39 | 44 | 35 | 0.608 | 52.6 | 3.4 |
-| 128 | 1005.12 | 56.61 | 172 | 141 | 2.504 | 61.0 | 11.7 |
+| bits | width (um) | height (um) | cells | time (s) | peak (MiB) | growth (MiB) |
+|---|---|---|---|---|---|---|
+| 8 | 63.36 | 3.33 | 12 | 0.135 | 50.8 | 1.6 |
+| 32 | 251.52 | 3.33 | 44 | 0.458 | 51.9 | 2.6 |
+| 128 | 1004.16 | 3.33 | 172 | 1.769 | 58.0 | 8.8 |
 
-For four times the bits, the time grew 3.52 times from 8 to 32 bits and 4.12 times from 32 to 128, and the growth of the resident set 2.13 and 3.44 times, so the cost is linear in N. The peak includes the interpreter and the libraries, about 49 MiB.
+For four times the bits, the time grew 3.39 times from 8 to 32 bits and 3.86 times from 32 to 128, and the growth of the resident set 1.63 and 3.41 times, so the cost is linear in N. The peak includes the interpreter and the libraries, about 49 MiB.
 
 ## Tools
 

@@ -103,8 +103,9 @@ def tested():
 
 def views(names, folder):
     """{path: view} of the test cells of every pin of the named cells."""
+    refused = adders()
     for name in names:
-        if name in adders():
+        if name in refused:
             raise AccessError(f"{name} is an adder, whose pins the macros hold with their own L1M1_PR and M1M2_PR "
                               "stacks, so it gets no test cell")
     tap = module("tap").draw(schematic.read("tap", folder))

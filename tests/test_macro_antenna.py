@@ -4,58 +4,14 @@ from pathlib import Path
 
 import pytest
 
+from lef_reader import Garbled, read_lef
+
 ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "lef"
 SPICE = ROOT / "spice"
 MACROS = sorted(LEF.glob("rca*.lef"))
 SUPPLIES = ("VPWR", "VGND")
 FIGURE = re.compile(r"(ANTENNAGATEAREA|ANTENNADIFFAREA) (\d+\.\d{4}) ;")
-
-
-class Garbled(Exception):
-    pass
-
-
-def read_pins(path):
-    """{macro: {pin: {"DIRECTION": .., "USE": .., keyword: figure as written}}} of a LEF file."""
-    found, macro, pin, in_port = {}, None, None, False
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        where = f"{Path(path).name}:{number}"
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-
-        if pin is not None:
-            if in_port:
-                in_port = words != ["END"]
-            elif words == ["PORT"]:
-                in_port = True
-            elif words == ["END", pin]:
-                pin = None
-            elif words[0].startswith("ANTENNA"):
-                match = FIGURE.fullmatch(" ".join(words))
-                if not match:
-                    raise Garbled(f"{where}: {line.strip()!r} is no antenna figure of 4 decimals")
-                if match[1] in found[macro][pin]:
-                    raise Garbled(f"{where}: {match[1]} given twice for pin {pin}")
-                found[macro][pin][match[1]] = match[2]
-            elif words[0] in ("DIRECTION", "USE") and len(words) == 3 and words[2] == ";":
-                found[macro][pin][words[0]] = words[1]
-            else:
-                raise Garbled(f"{where}: {line.strip()!r} in PIN {pin}")
-
-        elif macro is not None:
-            if words[0] == "PIN" and len(words) == 2:
-                pin = words[1]
-                found[macro][pin] = {}
-            elif words == ["END", macro]:
-                macro = None
-        elif words[0] == "MACRO" and len(words) == 2:
-            macro = words[1]
-            found[macro] = {}
-    if macro is not None or pin is not None:
-        raise Garbled(f"{Path(path).name}: MACRO {macro} is not closed")
-    return found
 
 
 def read_schematic(path, name):
@@ -86,7 +42,7 @@ def recomputed(name, spice=SPICE, cells=LEF):
     for instance, cell, nets in instances:
         if cell not in ports or len(nets) != len(ports[cell]):
             raise Garbled(f"{name}: {instance} gives {len(nets)} nets to {cell}, whose ports are {ports.get(cell)}")
-        figures = read_pins(cells / f"{cell}.lef")[cell]
+        figures = read_lef(cells / f"{cell}.lef")[cell].fields
         for pin, net in zip(ports[cell], nets):
             if net not in found:
                 continue
@@ -97,9 +53,17 @@ def recomputed(name, spice=SPICE, cells=LEF):
 
 
 def written(path):
-    (pins,) = read_pins(path).values()
-    return {pin: {keyword: value for keyword, value in fields.items() if keyword.startswith("ANTENNA")}
-            for pin, fields in pins.items() if fields.get("USE") == "SIGNAL"}
+    """{signal pin: {keyword: figure as written}} of a macro LEF, each figure of 4 decimals."""
+    (macro,) = read_lef(path).values()
+    found = {}
+    for pin, fields in macro.fields.items():
+        if fields.get("USE") != "SIGNAL":
+            continue
+        found[pin] = {keyword: value for keyword, value in fields.items() if keyword.startswith("ANTENNA")}
+        for keyword, value in found[pin].items():
+            if not FIGURE.fullmatch(f"{keyword} {value} ;"):
+                raise Garbled(f"{Path(path).name}: {keyword} {value} of pin {pin} is no antenna figure of 4 decimals")
+    return found
 
 
 def mismatches(path, spice=SPICE):

@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 LIBRARY := signoff/irtile.toml
-CONFIGS := $(LIBRARY) signoff/access.toml signoff/channels.toml
+CONFIGS := $(LIBRARY) signoff/macros.toml signoff/access.toml signoff/channels.toml
 CHANNELS := $(wildcard tests/cases/channels/*.channel)
 
 # each stage prints its own wall time
@@ -13,6 +13,7 @@ define timed
 endef
 
 DRAWN = $$($(PY) -c "from irtile.cells import CELLS; print(*CELLS)")
+MACROS = $$($(PY) -c "from irtile.tiler.timing import macros; print(*(name for name, *_ in macros()))")
 
 .PHONY: all kit deps cells macros channels lef extract characterise timing regression views study signoff pending test bench-char bench-router bench-tiler clean
 
@@ -42,15 +43,16 @@ macros: deps
 channels: deps
 	$(call timed,test channels,$(PY) -m irtile.router.frame $(CHANNELS) && $(PY) -m irtile.tiler --pins edge --out build/channels)
 
-extract: kit cells
-	$(call timed,signoff extract,$(SIGNOFF) extract $(LIBRARY) $(DRAWN))
+extract: kit cells macros
+	$(call timed,signoff extract,$(SIGNOFF) extract $(LIBRARY) $(DRAWN) $(MACROS))
 
 characterise: kit deps
 	$(call timed,characterisation,$(PY) -m irtile.characterise)
 
-timing: deps
+timing: deps macros
 	$(call timed,timing views,$(PY) -m irtile.views.liberty --results build/char/results --out build/lib \
-		&& $(PY) -m irtile.views.verilog --lib build/lib/irtile__tt_025C_1v80.lib --out build/verilog)
+		&& $(PY) -m irtile.views.verilog --lib build/lib/irtile__tt_025C_1v80.lib --out build/verilog \
+		&& $(PY) -m irtile.tiler.timing --lib build/lib --out build)
 
 regression: kit deps extract
 	$(call timed,adder regression,$(PY) -m irtile.characterise.regression)
@@ -71,6 +73,7 @@ study: kit deps extract
 	$(SIGNOFF) extract $(LIBRARY) sky130_fd_sc_hd__fa_1 --to build/kit --out build/signoff/kit
 	$(PY) -m irtile.characterise.regression --report reports/transitions.md
 	$(PY) -m irtile.study.carry
+	$(PY) -m irtile.study.ripple --report reports/ripple.md
 	$(PY) -m irtile.study.paper
 
 signoff:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, three cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, and one case that a random fault draw on the macros found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, three cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, one case that a random fault draw on the macros found, and four cases that the macros' timing views found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -135,5 +135,21 @@ This table lists the findings of the design review of the architecture in the re
      - Serious
      - Tests hold every signal pin and obstruction of every committed LEF inside its SIZE, recompute every macro pin's antenna figures, and build the 8-bit macros. The lef item's miss stands as a ``tool:`` row.
      - ``tests/test_lef_outline.py``, ``tests/test_macro_antenna.py`` and ``tests/test_verilog_set.py``, and the pending row ``signoff:lef:block_size``.
+   * - signoff's arcs check of rca8_fb at tt_025C_1v80 wrote 8 decks of 35 transients of about 1 us each and had run 58 of them after 22 minutes on eight cores. The three macros at two corners cannot be judged within CI's hour on two cores.
+     - Serious
+     - The macros' Liberty stands in ``signoff/macros.toml``, whose liberty check judges it, and each macro names ``benches/ripple.sp`` in place of the arcs check. Its spec rows hold the Liberty's CI to CO delay within 10 % of ngspice on the extracted macro. The arcs items stay open as ``tool:`` rows.
+     - ``signoff run signoff/macros.toml``, the fault macro_liberty_edges_swapped, and the pending rows ``plan:arcs:rca8_fb``, ``plan:arcs:rca8_cfa`` and ``plan:arcs:rca8_fb_ci0``.
+   * - ``write_timing_model`` writes tables over the output load alone, at the input transition that the design sets, and OpenSTA 3.1.0 leaves out the semicolon after the cell's area.
+     - Moderate
+     - ``python -m irtile.tiler.timing`` writes one model at each input slew of the adders' grid and merges them into tables over slew and load, refusing models whose pins, arcs, senses or loads differ. It adds the semicolon before it parses a model.
+     - ``tests/test_macro_timing.py`` reads a model case without the semicolon, merges five models and refuses four, an extra arc and a changed sense. The liberty check of ``signoff run signoff/macros.toml`` reads the merged files.
+   * - A Liberty arc into S[7] is the slower of the carry through bit 7 and the carry into a bit 7 that holds its sum. The plan's patterns time only the first, so rca8_cfa's CI to S[7] rise at ss_100C_1v60 read 20 % above ngspice in a first run of the ripple bench.
+     - Moderate
+     - The ripple bench also runs each macro with A = 0x7F and B = 0, which holds bit 7, and compares each Liberty arc with the slowest pattern of its edge.
+     - ``tests/test_ripple.py`` holds the extra cases, and ``reports/ripple.md`` gives the Liberty comparison.
+   * - OpenSTA's Verilog reader refuses the specify block that signoff's liberty check asks of the macro's Verilog view.
+     - Minor
+     - OpenSTA reads the tiler's structural Verilog in ``build/macros/``, and the committed view carries the specify block. The README says that a flow reads the macro's Liberty and black-box module.
+     - ``tests/test_ripple.py`` times rca8_fb with OpenSTA on the tiler's structural Verilog, and ``tests/test_verilog_set.py`` holds the committed view to it with the specify block set aside.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing and tests/test_tiler.py holds it on the rows of 1 to 40 slices of each adder, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

@@ -13,11 +13,21 @@ VERILOG = ROOT / "verilog"
 BLACKBOX = VERILOG / "blackbox"
 MACROS = [("fa_fb_1", False, "rca8_fb"), ("fa_cfa_1", False, "rca8_cfa"), ("fa_fb_1", True, "rca8_fb_ci0")]
 GENERATOR = "written by python -m irtile.tiler"
+TIMING = "written by python -m irtile.tiler.timing"
 FOLDERS = {".lef": ROOT / "lef", ".v": VERILOG, ".spice": ROOT / "spice"}
 
 # (a, b, ci) that carry from bit 0 into bit 7
 RIPPLES = {(0xFF, 0x01, 0), (0xFF, 0x01, 1), (0x01, 0xFF, 0), (0xFF, 0x00, 1), (0x00, 0xFF, 1), (0x55, 0xAA, 1),
            (0x7F, 0x81, 0)}
+
+
+def without_timing(text):
+    """The committed structural Verilog less the generator line, the time scale and the specify block that
+    python -m irtile.tiler.timing adds."""
+    lines = text.split("\n")
+    assert lines[0] == f"// {TIMING}" and lines[1] == "`timescale 1ns / 1ps"
+    start, end = lines.index("  specify"), lines.index("  endspecify")
+    return "\n".join(lines[2:start - 1] + lines[end + 1:])
 
 
 def compile_set(tmp_path, top, files):
@@ -114,7 +124,8 @@ def test_black_box_holds_its_ports_and_no_instance(name):
     assert module.startswith(f"module {name} (") and end == "endmodule"
     assert all(re.fullmatch(r"  (input|output|inout) (\[\d+:0\] )?\w+;", line) for line in declarations)
     structural = (VERILOG / f"{name}.v").read_text().splitlines()
-    assert structural[1:2 + len(declarations)] == [module, *declarations]
+    start = structural.index(module)
+    assert structural[start:start + 1 + len(declarations)] == [module, *declarations]
 
 
 # committed views against a fresh 8-bit build
@@ -126,4 +137,7 @@ def test_committed_views_are_the_built_ones(adder, tie_low, name):
     assert sorted(map(str, text)) == sorted([f"{name}.lef", f"{name}.v", f"blackbox/{name}.v", f"{name}.spice"])
     for path, view in text.items():
         committed = FOLDERS[path.suffix] / path
-        assert committed.read_bytes() == view.encode(), f"{committed} is not the built view"
+        found = committed.read_text()
+        if path == Path(f"{name}.v"):
+            found, view = without_timing(found), view.split("\n", 1)[1]
+        assert found == view, f"{committed} is not the built view"

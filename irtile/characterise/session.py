@@ -145,6 +145,18 @@ def number(value):
     return f"{value:.6g}"
 
 
+def corner_lines(corner, supplies, fresh=False):
+    """The control lines that switch a session that loaded the ss section to a corner."""
+    if corner.process not in CORNER_FACTORS:
+        raise SessionError(f"corner {corner.name}: process {corner.process} is not one of "
+                           f"{', '.join(CORNER_FACTORS)}")
+    # reset discards the temperature and every alter, so both follow it
+    lines = [] if fresh else [f"alterparam corner_factor = {CORNER_FACTORS[corner.process]}"]
+    lines += ["reset", f"option temp = {number(corner.temp)}"]
+    lines += [f"alter {supply} dc = {number(corner.vdd)}" for supply in supplies]
+    return lines
+
+
 class Deck:
     """The netlist and control block of one session: every cell once, one run after another.
 
@@ -218,15 +230,7 @@ class Deck:
         return "\n".join(lines)
 
     def corner(self, corner):
-        if corner.process not in CORNER_FACTORS:
-            raise SessionError(f"corner {corner.name}: process {corner.process} is not one of "
-                               f"{', '.join(CORNER_FACTORS)}")
-        # reset discards the temperature and every alter, so both follow it
-        lines = [] if self.fresh else [f"alterparam corner_factor = {CORNER_FACTORS[corner.process]}"]
-        lines += ["reset", f"option temp = {number(corner.temp)}"]
-        for cell in self.instances:
-            lines.append(f"alter {self.supply(cell)} dc = {number(corner.vdd)}")
-        return lines
+        return corner_lines(corner, [self.supply(cell) for cell in self.instances], self.fresh)
 
     def hold(self, cell, levels, vdd):
         return [f"alter {self.source(cell, name)} pwl = [ 0 {number(level * vdd)} 1 {number(level * vdd)} ]"

@@ -17,7 +17,13 @@ MACROS = {"stack": (("fa_fb_1", False), ("fa_cfa_1", False), ("fa_fb_1", True)),
 # The edge form is a test structure of the router, which signoff/channels.toml judges by its layout and schematic.
 VIEWS = {"stack": (".gds", ".lef", ".v", ".spice"), "edge": (".gds", ".spice")}
 
-FOLDERS = {".gds": "gds", ".lef": "lef", ".v": "verilog", ".spice": "spice"}
+# The structural Verilog goes to build/macros, and python -m irtile.tiler.timing gives it its specify block in
+# build/verilog. The black box goes straight to build/verilog/blackbox.
+FOLDERS = {".gds": "gds", ".lef": "lef", ".v": "macros", ".spice": "spice"}
+
+
+def folder(name):
+    return Path("verilog") if name.parent.name == "blackbox" else Path(FOLDERS[name.suffix])
 
 
 def report(macro):
@@ -39,7 +45,7 @@ def main(argv=None):
     try:
         for adder, tie_low in MACROS[args.pins]:
             macro, views = built(adder, args.bits, tie_low, GENERATOR, pins=args.pins)
-            found.update({Path(FOLDERS[name.suffix]) / name: view for name, view in views.items()
+            found.update({folder(name) / name: view for name, view in views.items()
                           if name.suffix in VIEWS[args.pins]})
             reports.append(report(macro))
         write(found, args.out)

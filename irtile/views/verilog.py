@@ -48,9 +48,9 @@ def tokens(path, text):
 class Parser:
     """Just enough Liberty for the files that irtile.views.liberty writes."""
 
-    def __init__(self, path):
+    def __init__(self, path, text=None):
         self.path = path
-        self.tokens = tokens(path, path.read_text())
+        self.tokens = tokens(path, path.read_text() if text is None else text)
         self.at = 0
 
     def fail(self, problem):
@@ -175,7 +175,8 @@ def delays(library, path):
     return found
 
 
-def with_specify(path, name, pairs, library):
+def with_specify(path, name, pairs, library, generator=GENERATOR):
+    """The model or structural Verilog at path with a specify block, under its own generator line."""
     text = path.read_text()
     declared = re.search(r"^\s*module\s+(\w+)\s*\(([^)]*)\)", text, re.M)
     if not declared or declared[1] != name:
@@ -183,9 +184,13 @@ def with_specify(path, name, pairs, library):
                            f"{declared[1] if declared else 'no module'}")
     ports = {port.strip() for port in declared[2].split(",")}
     for related, pin in pairs:
-        if not {related, pin} <= ports:
+        if not {re.sub(r"\[\d+\]$", "", related), re.sub(r"\[\d+\]$", "", pin)} <= ports:
             raise VerilogError(f"{library}: cell {name} has an arc from {related} to {pin}, and {path} has no such ports")
     lines = text.splitlines()
+
+    # a structural view comes with the tiler's line, which this generator's line replaces
+    if lines and lines[0].startswith("// written by"):
+        lines = lines[1:]
     ends = [index for index, line in enumerate(lines) if line.strip() == "endmodule"]
     if len(ends) != 1:
         raise VerilogError(f"{path}: expected one endmodule line, read {len(ends)}")
@@ -193,7 +198,7 @@ def with_specify(path, name, pairs, library):
         block = [f"    ({related} => {pin}) = ({number(rise)}, {number(fall)});"
                  for (related, pin), (rise, fall) in pairs.items()]
         lines[ends[0]:ends[0]] = ["", "  specify", *block, "  endspecify"]
-    return "\n".join([f"// {GENERATOR}", "`timescale 1ns / 1ps", *lines]) + "\n"
+    return "\n".join([f"// {generator}", "`timescale 1ns / 1ps", *lines]) + "\n"
 
 
 def views(library_path, models):

@@ -172,13 +172,30 @@ The tiler writes each macro's GDS with its cells as references, a LEF, a structu
 
 The LEF is CLASS BLOCK with no site. Each pin's shape lies on its own metal, and the rest of the li1, met1 and met2 is an obstruction with the pin shapes cut out. Each macro pin carries the antenna figures of the cell pins on its net.
 
-`signoff/irtile.toml` lists the three macros with `row = false`, and gives the logic check each macro's Verilog with the models of its cells. Their LEF, Verilog, black-box and schematic are committed in `lef/`, `verilog/`, `verilog/blackbox/` and `spice/`, and the rebuilt check compares them with a fresh build. The macros' Liberty cells come from OpenSTA's `write_timing_model` in a later issue, and until then their liberty and arcs items stand in `signoff/pending`.
+`signoff/irtile.toml` lists the three macros with `row = false`, and gives the logic check each macro's Verilog with the models of its cells. Their LEF, Liberty, Verilog, black-box and schematic are committed in `lef/`, `lib/`, `verilog/`, `verilog/blackbox/` and `spice/`, and the rebuilt check compares them with a fresh build.
 
 | fault | change | must fail |
 |---|---|---|
 | carry_jumper_dropped | no jumper between slices 3 and 4 | lvs of rca8_fb |
 | a_pin_via_dropped | no via1 in the stack of A[5] | lvs of rca8_fb |
 | access_one_landing | the access check keeps room for L1M1_PR alone, and the adders widen their met1 routes | drc of rca8_fb_edge, in `signoff/channels.toml` |
+| macro_liberty_edges_swapped | the macro Liberty gives each output edge the other edge's delay | spec row rca8_cfa_co_rise, in `signoff/macros.toml` |
+
+### Timing
+
+`python -m irtile.tiler.timing`, which `make` runs after the cells' timing views, writes each macro's Liberty at both corners and its Verilog view. OpenSTA reads the structural Verilog that the tiler writes into `build/macros/`, links it to the cells' Liberty of the corner and writes a timing model with `write_timing_model` at each input slew of the adders' grid. The command merges the five models into tables over input slew and output load, groups the pins into their buses, adds each output's function and the two power pins, and takes the area from the LEF outline. The Verilog view in `verilog/` is the structural netlist with a specify block that holds the middle point of each tt table.
+
+| item | value |
+|---|---|
+| files | `lib/NAME__tt_025C_1v80.lib` and `lib/NAME__ss_100C_1v60.lib`, one cell each |
+| arcs | every input to every output that it reaches, 97 in rca8_fb and rca8_cfa and 88 in rca8_fb_ci0 |
+| input slew | the adders' 0.01, 0.04, 0.15, 0.5 and 1.5 ns |
+| output load | the adders' 0.0005, 0.002, 0.008, 0.025 and 0.08 pF |
+| pin capacitance | the sum of the cell pins on the net, as OpenSTA writes it to 0.1 fF |
+
+The model holds no internal power or leakage, since `write_timing_model` writes neither. OpenSTA's Verilog reader refuses a specify block, so a flow that times through the macro reads its Liberty and the black-box module, never `verilog/NAME.v`.
+
+`signoff/macros.toml`, of kind models, judges the macros' Liberty on their extracted netlists. Its liberty check reads the files with OpenSTA and Yosys and holds pins, area, senses and the specify block to the other views. Its arcs check cannot serve here. For rca8_fb at tt_025C_1v80 it wrote 8 decks of 35 transients of about 1 us each and had run 58 of them after 22 minutes on eight cores, so the three macros at two corners would take hours on the two cores of CI. Each macro's `[[cell]]` entry therefore names the bench `benches/ripple.sp` in its place. The bench runs the three macros with A = 0xFF and B = 0, ripples CI (B[0] of rca8_fb_ci0) up and down with a 40 ps slew and 5 fF on every output, and `python -m irtile.study.ratio` prints the Liberty's CI to CO delay at the same slew and load over the measured one. Six spec rows hold each ratio between 0.9 and 1.1, the plan's agreement between OpenSTA and ngspice. The macros' logic check stays in `signoff/irtile.toml`, and `plan:arcs:NAME` rows in `signoff/pending` keep the arcs check open.
 
 ### In a block
 
@@ -191,7 +208,7 @@ A block uses a macro as a hard macro, placed like a wide cell.
 | power | the platform's macro grid joins met4 to met5 only, so its `pdn.tcl` needs `add_pdn_connect -grid {CORE_macro_grid_1} -layers {met1 met4}` for the met4 straps to drop via stacks onto the rails |
 | taps | `tapcell ... -halo_width_x 0 -halo_width_y 0` in the platform's tapcell script, and `MACRO_PLACE_HALO = 0 0` in the block's config.mk |
 | synthesis | `verilog/blackbox/NAME.v` with the block's sources |
-| timing | none yet: until the macro's Liberty exists, a block cannot time through the macro |
+| timing | `lib/NAME__CORNER.lib` beside the platform's Liberty of the same corner |
 
 The power, tap and orientation lines come from trials of the installed flow that the plan, irtile architecture, records in its section Tiler, and the project's routed block has not run them yet. A wrong orientation lays VGND on the VDD followpin, and neither pdngen nor the flow's power check reports it, while the LVS of the routed check does. The platform's tapcell cuts a macro with OpenROAD's default halo of 2 um, which in those trials cut three rows around a one-row stand-in macro of this form (681 um2 for a 211 um2 outline) and left short row stubs untapped, where an earlier trial found Magic latch-up errors. With a halo of 0 the same trial cut one row and kept every tap row whole.
 
@@ -221,7 +238,7 @@ For four times the bits, the time grew 3.39 times from 8 to 32 bits and 3.86 tim
 
 ## Tools
 
-The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_ROOT/sky130A`, and the machine's tools Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA and Yosys, and the sign-off command `signoff`. `signoff run signoff/irtile.toml` judges the library; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which `make` prints.
+The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_ROOT/sky130A`, and the machine's tools Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA and Yosys, and the sign-off command `signoff`. `signoff run signoff/irtile.toml` judges the library and `signoff run signoff/macros.toml` the macros' Liberty; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which `make` prints.
 
 ## Use
 
@@ -232,7 +249,7 @@ The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_RO
 | `make views` | builds the LEF, Liberty, Verilog, black-box and macro schematic views and copies them into `lef/`, `lib/`, `verilog/`, `verilog/blackbox/` and `spice/`, where they are committed |
 | `make lef` | builds the cells and the macros and copies their LEF into `lef/` |
 | `make regression` | runs the adders' transition regression and its fresh-session check, and writes `build/reports/transitions.md` |
-| `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md` and `reports/paper.md` |
+| `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md`, `reports/ripple.md` and `reports/paper.md` |
 | `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a run, and prints the ratio |
 | `make channels` | frames and routes the router's test channels, and builds rca8_fb_edge, into `build/channels/` |
 | `make bench-router` | times the router on random channels of 100, 1,000 and 10,000 columns, and prints the ratios |
@@ -256,7 +273,9 @@ Each stage prints its wall time. `.ci/run` installs what it needs and runs `make
 | extracted netlist | `signoff extract`, into `build/extracted/` | no |
 | test channel GDS, schematic and connection list | `python -m irtile.router.frame`, into `build/channels/` | no; the channel files are committed in `tests/cases/channels/` |
 | macro GDS | `python -m irtile.tiler`, into `build/gds/` | no |
-| macro LEF, Verilog and black-box | `python -m irtile.tiler`, into `build/lef/`, `build/verilog/` and `build/verilog/blackbox/` | `lef/`, `verilog/` and `verilog/blackbox/`, by `make views` |
+| macro LEF and black-box | `python -m irtile.tiler`, into `build/lef/` and `build/verilog/blackbox/` | `lef/` and `verilog/blackbox/`, by `make views` |
+| macro structural Verilog | `python -m irtile.tiler`, into `build/macros/` | no |
+| macro Liberty and Verilog | `python -m irtile.tiler.timing`, into `build/lib/` and `build/verilog/` | `lib/` and `verilog/`, by `make views` |
 | edge form GDS and schematic | `python -m irtile.tiler --pins edge`, into `build/channels/` | no |
 | macro schematic | `python -m irtile.tiler`, into `build/spice/` | `spice/`, by `make views` |
 | Liberty | `python -m irtile.characterise` and `python -m irtile.views.liberty`, into `build/lib/` | `lib/`, by `make views` |

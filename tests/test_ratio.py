@@ -9,7 +9,7 @@ from irtile.tiler import timing
 from irtile.tiler.timing import GRID
 
 CASES = Path(__file__).resolve().parent / "cases" / "ratio"
-LOG = CASES / "run.log"
+LOG = CASES / "ripple.txt"
 TT = Corner("tt_025C_1v80", "tt", 25.0, 1.8)
 
 # CI to CO at the bench's 40 ps, the second slew of the grid, written as rise and fall tables that are flat in

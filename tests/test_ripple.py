@@ -11,6 +11,8 @@ from irtile.study import ripple
 from irtile.study.carry import KIT_CELL
 from irtile.study.ripple import BITS, CHAIN, EDGES, TIED, Case, Measured, RippleError, Subject
 from irtile.tiler import macro as tiler
+from irtile.tiler import timing
+from irtile.tiler.timing import GRID
 from irtile.views import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -349,3 +351,57 @@ def test_time_macros_fills_in_the_opensta_figure_in_seconds(structural, tmp_path
 def test_opensta_error_fails_the_run(tmp_path):
     with pytest.raises(RippleError, match=re.escape('invalid command name "no_such_command"')):
         ripple.run_sta(f"read_liberty {{{LIBRARY}}}\nno_such_command\nexit\n", tmp_path, "broken", RippleError)
+
+
+# the macro Liberty against the slowest case of each output edge
+
+def liberty_folder(folder):
+    """rca8_fb at tt with CI to S[7] at 1.9 ns rising and 2.4 ns falling, and CI to CO at 1.9 and 2.1 ns."""
+    def flat(value):
+        return [[value] * len(GRID.loads) for _ in GRID.slews]
+
+    arcs = {("CI", "S[7]"): {"sense": "non_unate", "cell_rise": flat(1.9), "cell_fall": flat(2.4),
+                             "rise_transition": flat(0.05), "fall_transition": flat(0.05)},
+            ("CI", "CO"): {"sense": "positive_unate", "cell_rise": flat(1.9), "cell_fall": flat(2.1),
+                           "rise_transition": flat(0.05), "fall_transition": flat(0.05)}}
+    functions = {"S[7]": "CI", "CO": "CI"}
+    (folder / f"rca8_fb__{TT.name}.lib").write_text(timing.liberty("rca8_fb", TT, 1.0, {"CI": 0.004}, arcs,
+                                                                     functions))
+    return folder
+
+
+def ripple_rows(delays):
+    """Measured rows of rca8_fb at tt, (pattern, direction, output): delay in ns."""
+    found = []
+    for (pattern, direction, output), delay in delays.items():
+        one = next(case for case in ripple.cases() if (case.subject, case.pattern, case.direction) ==
+                   ("rca8_fb", pattern, direction))
+        found.append(Measured(one, TT.name, output, delay * 1e-9, 1e-15))
+    return found
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_output_edge_meets_its_slowest_case_whichever_input_edge_makes_it(tmp_path, reverse):
+    delays = {("A=0xFF B=0x00", "fall", "S[7]"): 2.0, ("A=0x7F B=0x00", "rise", "S[7]"): 2.2,
+              ("A=0xFF B=0x00", "rise", "S[7]"): 2.3, ("A=0x7F B=0x00", "fall", "S[7]"): 2.1,
+              ("A=0xFF B=0x00", "rise", "CO"): 1.9, ("A=0xFF B=0x00", "fall", "CO"): 2.1}
+    rows = ripple_rows(delays)
+    found = ripple.compare_liberty(rows[::-1] if reverse else rows, liberty_folder(tmp_path))
+    by_edge = {(one.output, one.edge): one for one in found}
+    assert sorted(by_edge) == [("CO", "fall"), ("CO", "rise"), ("S[7]", "fall"), ("S[7]", "rise")]
+    rise, fall = by_edge["S[7]", "rise"], by_edge["S[7]", "fall"]
+    assert (rise.spice, rise.direction, rise.liberty) == (pytest.approx(2.2e-9), "rise", pytest.approx(1.9e-9))
+    assert (fall.spice, fall.direction, fall.liberty) == (pytest.approx(2.3e-9), "rise", pytest.approx(2.4e-9))
+    assert [line.split()[0] for line in ripple.miss_lines([], found)] == [
+        "plan:ripple:liberty/rca8_fb/tt_025C_1v80/ci/s7_rise"]
+
+
+def test_a_liberty_without_the_arc_fails(tmp_path):
+    rows = ripple_rows({("A=0xFF B=0x00", "rise", "CO"): 1.9})
+    (tmp_path / f"rca8_fb__{TT.name}.lib").write_text(
+        timing.liberty("rca8_fb", TT, 1.0, {"A[0]": 0.004}, {("A[0]", "CO"): {
+            "sense": "positive_unate", **{kind: [[1.0] * len(GRID.loads) for _ in GRID.slews]
+                                          for kind in ("cell_rise", "cell_fall", "rise_transition",
+                                                       "fall_transition")}}}, {"CO": "A[0]"}))
+    with pytest.raises(RippleError, match="no arc from CI to CO"):
+        ripple.compare_liberty(rows, tmp_path)

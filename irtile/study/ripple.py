@@ -398,15 +398,19 @@ class Compared:
 
 
 def compare_liberty(rows, libraries):
-    """[Compared] for every input edge and output of every macro case at every corner."""
+    """[Compared] for each output edge of every macro at every corner, against the slowest case of that edge.
+
+    A Liberty table holds one output edge whichever input edge makes it, so the cases are grouped by the edge
+    of the output and not by that of the input.
+    """
     found = []
     groups = {}
     for one in rows:
         if one.case.subject != CHAIN:
-            key = (one.case.subject, one.corner, one.case.pin, one.case.direction, one.output)
+            key = (one.case.subject, one.corner, one.case.pin, one.output, one.case.edge(one.output))
             groups.setdefault(key, []).append(one)
     tables = {}
-    for (macro, corner, pin, direction, output), measured in groups.items():
+    for (macro, corner, pin, output, edge), measured in groups.items():
         path = Path(libraries) / f"{macro}__{corner}.lib"
         if path not in tables:
             tables[path] = timing.read_tables(path, macro)
@@ -414,10 +418,9 @@ def compare_liberty(rows, libraries):
         if arc is None:
             raise RippleError(f"{path}: {macro} has no arc from {pin} to {output}")
         worst = slowest(measured)
-        edge = worst.case.edge(output)
         value = timing.lookup(arc["cell_rise" if edge == "rise" else "cell_fall"], SLEW, LOAD)
         # the Liberty's time unit is 1 ns
-        found.append(Compared(macro, corner, pin, direction, output, edge, value * 1e-9, worst.delay))
+        found.append(Compared(macro, corner, pin, worst.case.direction, output, edge, value * 1e-9, worst.delay))
     return found
 
 
@@ -491,11 +494,11 @@ def ratio_table(found):
 
 
 def liberty_table(compared):
-    lines = ["| macro | input edge | output edge | corner | Liberty (ps) | ngspice, slowest pattern (ps) | "
-             "difference (%) | within 10 % |", "|---|---|---|---|---:|---:|---:|---|"]
+    lines = ["| macro | output edge | corner | Liberty (ps) | ngspice, slowest case (ps) | slowest input edge | "
+             "difference (%) | within 10 % |", "|---|---|---|---:|---:|---|---:|---|"]
     for one in compared:
-        lines.append(f"| {one.macro} | {one.pin} {one.direction} | {one.output} {one.edge} | {one.corner} | "
-                     f"{ps(one.liberty)} | {ps(one.spice)} | {one.difference() * 100:+.1f} | "
+        lines.append(f"| {one.macro} | {one.output} {one.edge} | {one.corner} | {ps(one.liberty)} | "
+                     f"{ps(one.spice)} | {one.pin} {one.direction} | {one.difference() * 100:+.1f} | "
                      f"{'yes' if within(one.spice, one.liberty) else 'no'} |")
     return "\n".join(lines)
 
@@ -512,7 +515,7 @@ def pending_key(one):
 def miss_lines(rows, compared=()):
     lines = [f"{pending_key(one)}  ngspice {ps(one.delay)} ps, OpenSTA {ps(one.sta)} ps, "
              f"{one.difference() * 100:+.1f} %" for one in misses(rows)]
-    lines += [f"plan:ripple:liberty/{one.macro}/{one.corner}/{key(one.pin)}_{one.direction}/{key(one.output)}  "
+    lines += [f"plan:ripple:liberty/{one.macro}/{one.corner}/{key(one.pin)}/{key(one.output)}_{one.edge}  "
               f"ngspice {ps(one.spice)} ps, Liberty {ps(one.liberty)} ps, {one.difference() * 100:+.1f} %"
               for one in compared if not within(one.spice, one.liberty)]
     return lines
@@ -564,8 +567,8 @@ def report(rows, compared, found_areas, chosen, revision, command):
         "## Macro Liberty",
         "",
         f"The macros' own Liberty, which `python -m irtile.tiler.timing` writes, read at the same input slew and "
-        f"load by linear interpolation between its grid points, beside the slowest pattern of each edge in "
-        f"ngspice. The same {LIMIT * 100:g} % applies.",
+        f"load by linear interpolation between its grid points, beside the slowest case of each output edge in "
+        f"ngspice, whichever input edge makes it. The same {LIMIT * 100:g} % applies.",
         "",
         liberty_table(compared),
         "",

@@ -405,3 +405,37 @@ def test_a_liberty_without_the_arc_fails(tmp_path):
                                                        "fall_transition")}}}, {"CO": "A[0]"}))
     with pytest.raises(RippleError, match="no arc from CI to CO"):
         ripple.compare_liberty(rows, tmp_path)
+
+
+# the cycle energy of a macro against eight cells of the carry study
+
+REPORTS = Path(__file__).resolve().parent.parent / "reports"
+
+# The ripple moves every slice's carry and sum once each way, as a CI cycle of one cell does, so eight times
+# the cell's figure must land within this factor either side. A band of 1.35 each way is narrower than a
+# factor of 2 from end to end.
+ENERGY_TOLERANCE = 1.35
+
+
+def table_rows(path, heading):
+    """The cells of each row of the first table whose header row starts with heading."""
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"| {heading} |"))
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    return rows
+
+
+@pytest.mark.parametrize("macro, cell, netlist", [("rca8_fb", "fa_fb_1", "extracted"),
+                                                   ("rca8_cfa", "fa_cfa_1", "extracted"),
+                                                   (CHAIN, KIT_CELL, "extracted")])
+def test_cycle_energy_of_a_ripple_is_eight_cells(macro, cell, netlist):
+    ripple_rows = table_rows(REPORTS / "ripple.md", "corner | subject")
+    carry_rows = table_rows(REPORTS / "carry.md", "cell | netlist")
+    for corner in (TT.name, SS.name):
+        whole = next(float(row[4]) for row in ripple_rows if row[:2] == [corner, macro])
+        one = next(float(row[7]) for row in carry_rows if row[:3] == [cell, netlist, corner])
+        assert 1 / ENERGY_TOLERANCE < whole / (8 * one) < ENERGY_TOLERANCE

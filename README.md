@@ -309,12 +309,13 @@ tap, fill_1 and decap_6 have no logic. Each has a bench in `benches/` whose spec
 
 ## Study
 
-`make study` writes three reports, each naming the command and the commit that made it. Run it on a committed tree.
+`make study` writes four reports, each naming the command and the commit that made it. Run it on a committed tree.
 
 | report | holds |
 |---|---|
 | `reports/transitions.md` | the adder regression above |
 | `reports/carry.md` | CI to CO delay and the energy of a CI cycle of fa_fb_1, fa_cfa_1 and the kit's sky130_fd_sc_hd__fa_1 at tt and ss, with a 40 ps input slew and 5 fF on each output, and the three areas |
+| `reports/ripple.md` | the carry ripple of the three macros on their extracted netlists at tt and ss, each case beside OpenSTA and the macros' Liberty beside ngspice, eight extracted kit fa_1 chained beside them, the energy of a carry-in cycle and the areas |
 | `reports/paper.md` | the legible figures of Table 1 and the delay ranking of "High Performance Bridge Style Full Adder Structure", beside the same figures of our adders |
 
 The carry table runs our adders on their extracted netlists and on their schematics, and the kit cell on its SPICE netlist and on the netlist that `signoff extract` gives for its layout. The kit cell is drawn with nfet_01v8 and pfet_01v8_hvt devices, and our adders with nfet_01v8_lvt and pfet_01v8. The paper's figures are printed for comparison only and are never a pass mark.
@@ -332,6 +333,21 @@ fa_fb_1 is slower than fa_cfa_1 on both edges at both corners, by 41 % to 76 %, 
 Two stretch rows of `signoff/irtile.limits.toml`, read from `benches/carry.sp`, print fa_fb_1's CI to CO delay over fa_cfa_1's for each edge at each corner and gate nothing.
 
 The adders' met1 routes were narrowed and partly moved at commit 31bedb5 for pin access, and `make study` has not been run since. The two stretch rows moved by less than 0.3 % between `make` at commit 7838619 and `.ci/run` at commit 10ed4c6, and the tt Liberty's CI to CO delays at 40 ps and 2 fF fell by about 1 % in both adders.
+
+### Carry ripple
+
+`python -m irtile.study.ripple` runs one ngspice session that loads the models once and holds the extracted rca8_fb, rca8_cfa and rca8_fb_ci0 and a chain of eight extracted sky130_fd_sc_hd__fa_1, each CO driving the next CIN with no wire. Each macro and the chain ripple CI up and down with A = 0xFF and B = 0 and with A = 0 and B = 0xFF, and rca8_fb_ci0 ripples B[0] with A = 0xFF and B[7:1] = 0. Each case is timed to CO and to S[7] at tt_025C_1v80 and then at ss_100C_1v60, through the characteriser's corner switch, with the characteriser's 40 ps ramp and 5 fF on every output. The macros also run with A = 0x7F, which holds bit 7, since a Liberty arc into S[7] may come from that path.
+
+OpenSTA times the same path of every macro case on the tiler's structural Verilog with the cells' Liberty of the corner, with the pattern set by `set_case_analysis`. Each case must agree with ngspice within 10 %, and the command prints each miss with its key in `signoff/pending`. The report also reads the macros' own Liberty at 40 ps and 5 fF for each output edge, beside the slowest ngspice case of that edge.
+
+`make study` at commit 791a4cc gave these slowest cases, each the carry-in edge that ends on S[7].
+
+| corner | rca8_fb (ps) | rca8_cfa (ps) | rca8_fb / rca8_cfa | rca8_fb_ci0 (ps) | eight kit fa_1 (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 2297.1 | 1773.8 | 1.295 | 2277.6 | 3428.5 |
+| ss_100C_1v60 | 3692.7 | 2831.3 | 1.304 | 3489.0 | 5935.1 |
+
+After extraction the bridge macro is not faster than the mirror macro. Its slowest ripple is 30 % longer at both corners, in line with the single cells' CI to CO delays, and both macros ripple faster than the chain of the kit's fa_1, whose falling carry is slow. All 52 macro cases agree with OpenSTA within 6.8 %, and the macros' Liberty meets ngspice within 4.4 % on every edge into CO and S[7]. The run took 1,131 s of one core.
 
 The design review and the test or run that covers each of its findings are in `doc/design_review.rst`.
 

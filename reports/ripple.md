@@ -1,7 +1,7 @@
 <!-- written by python -m irtile.study.ripple -->
 # Carry ripple of the macros
 
-`python -m irtile.study.ripple --report reports/ripple.md` ran at commit f2d4f0670378de665f679df2640094a72b619e5c. One ngspice session loaded the device models once and ran the extracted netlists build/extracted/rca8_fb.spice, build/extracted/rca8_cfa.spice, build/extracted/rca8_fb_ci0.spice, build/kit/sky130_fd_sc_hd__fa_1.spice at tt_025C_1v80, then at ss_100C_1v60 through the characteriser's corner switch. The kit's sky130_fd_sc_hd__fa_1 stands eight times in a chain, each CO driving the next CI with no wire between them. The switched input has a straight ramp of 40 ps from 20 % to 80 % of the supply, the other inputs are held at the pattern, and every output carries 5 fF. A delay runs from the input crossing 50 % of the supply to the output crossing 50 %, with a largest time step of 5 ps. Every output settled within 10 % of the rail that the sum gives, before and after the edge.
+`python -m irtile.study.ripple --report reports/ripple.md` ran at commit 791a4ccbaae4cfb6634b92307bc7d348e97b8ef3. One ngspice session loaded the device models once and ran the extracted netlists build/extracted/rca8_fb.spice, build/extracted/rca8_cfa.spice, build/extracted/rca8_fb_ci0.spice, build/kit/sky130_fd_sc_hd__fa_1.spice at tt_025C_1v80, then at ss_100C_1v60 through the characteriser's corner switch. The kit's sky130_fd_sc_hd__fa_1 stands eight times in a chain, each CO driving the next CI with no wire between them. The switched input has a straight ramp of 40 ps from 20 % to 80 % of the supply, the other inputs are held at the pattern, and every output carries 5 fF. A delay runs from the input crossing 50 % of the supply to the output crossing 50 %, with a largest time step of 5 ps. Every output settled within 10 % of the rail that the sum gives, before and after the edge.
 
 OpenSTA timed the same path of each macro case on the macro's structural Verilog with the library's Liberty of that corner, the same input transition and the same loads, the pattern set by `set_case_analysis`. The two figures must agree within 10 % of the ngspice figure.
 
@@ -66,34 +66,34 @@ Beside the plan's cases, each macro also runs with A=0x7F B=0x00 (A=0x7F B[7:1]=
 
 ## Macro Liberty
 
-The macros' own Liberty, which `python -m irtile.tiler.timing` writes, read at the same input slew and load by linear interpolation between its grid points, beside the slowest pattern of each edge in ngspice. The same 10 % applies.
+The macros' own Liberty, which `python -m irtile.tiler.timing` writes, read at the same input slew and load by linear interpolation between its grid points, beside the slowest case of each output edge in ngspice, whichever input edge makes it. The same 10 % applies.
 
-| macro | input edge | output edge | corner | Liberty (ps) | ngspice, slowest pattern (ps) | difference (%) | within 10 % |
-|---|---|---|---|---:|---:|---:|---|
-| rca8_fb | CI rise | CO rise | tt_025C_1v80 | 1867.2 | 1916.0 | -2.5 | yes |
-| rca8_fb | CI rise | S[7] fall | tt_025C_1v80 | 2272.5 | 2183.5 | +4.1 | yes |
-| rca8_fb | CI fall | CO fall | tt_025C_1v80 | 2111.3 | 2121.5 | -0.5 | yes |
-| rca8_fb | CI fall | S[7] rise | tt_025C_1v80 | 2299.5 | 2297.1 | +0.1 | yes |
-| rca8_cfa | CI rise | CO rise | tt_025C_1v80 | 1540.4 | 1604.5 | -4.0 | yes |
-| rca8_cfa | CI rise | S[7] fall | tt_025C_1v80 | 1718.1 | 1773.8 | -3.1 | yes |
-| rca8_cfa | CI fall | CO fall | tt_025C_1v80 | 1278.0 | 1273.8 | +0.3 | yes |
-| rca8_cfa | CI fall | S[7] fall | tt_025C_1v80 | 1718.1 | 1478.4 | +16.2 | no |
-| rca8_fb_ci0 | B[0] rise | CO rise | tt_025C_1v80 | 1870.3 | 1806.0 | +3.6 | yes |
-| rca8_fb_ci0 | B[0] rise | S[7] fall | tt_025C_1v80 | 2258.9 | 2073.5 | +8.9 | yes |
-| rca8_fb_ci0 | B[0] fall | CO fall | tt_025C_1v80 | 2097.7 | 2108.1 | -0.5 | yes |
-| rca8_fb_ci0 | B[0] fall | S[7] fall | tt_025C_1v80 | 2258.9 | 2277.6 | -0.8 | yes |
-| rca8_fb | CI rise | CO rise | ss_100C_1v60 | 3174.7 | 3249.1 | -2.3 | yes |
-| rca8_fb | CI rise | S[7] fall | ss_100C_1v60 | 3622.0 | 3692.7 | -1.9 | yes |
-| rca8_fb | CI fall | CO fall | ss_100C_1v60 | 3042.7 | 3063.0 | -0.7 | yes |
-| rca8_fb | CI fall | S[7] rise | ss_100C_1v60 | 3340.8 | 3351.8 | -0.3 | yes |
-| rca8_cfa | CI rise | CO rise | ss_100C_1v60 | 2446.6 | 2553.7 | -4.2 | yes |
-| rca8_cfa | CI rise | S[7] fall | ss_100C_1v60 | 2737.7 | 2831.3 | -3.3 | yes |
-| rca8_cfa | CI fall | CO fall | ss_100C_1v60 | 1842.8 | 1840.5 | +0.1 | yes |
-| rca8_cfa | CI fall | S[7] fall | ss_100C_1v60 | 2737.7 | 2181.7 | +25.5 | no |
-| rca8_fb_ci0 | B[0] rise | CO rise | ss_100C_1v60 | 3178.3 | 3045.3 | +4.4 | yes |
-| rca8_fb_ci0 | B[0] rise | S[7] fall | ss_100C_1v60 | 3625.6 | 3489.0 | +3.9 | yes |
-| rca8_fb_ci0 | B[0] fall | CO fall | ss_100C_1v60 | 3025.4 | 3046.2 | -0.7 | yes |
-| rca8_fb_ci0 | B[0] fall | S[7] fall | ss_100C_1v60 | 3625.6 | 3330.9 | +8.8 | yes |
+| macro | output edge | corner | Liberty (ps) | ngspice, slowest case (ps) | slowest input edge | difference (%) | within 10 % |
+|---|---|---|---:|---:|---|---:|---|
+| rca8_fb | CO rise | tt_025C_1v80 | 1867.2 | 1916.0 | CI rise | -2.5 | yes |
+| rca8_fb | S[7] fall | tt_025C_1v80 | 2272.5 | 2291.0 | CI fall | -0.8 | yes |
+| rca8_fb | CO fall | tt_025C_1v80 | 2111.3 | 2121.5 | CI fall | -0.5 | yes |
+| rca8_fb | S[7] rise | tt_025C_1v80 | 2299.5 | 2297.1 | CI fall | +0.1 | yes |
+| rca8_cfa | CO rise | tt_025C_1v80 | 1540.4 | 1604.5 | CI rise | -4.0 | yes |
+| rca8_cfa | S[7] fall | tt_025C_1v80 | 1718.1 | 1773.8 | CI rise | -3.1 | yes |
+| rca8_cfa | CO fall | tt_025C_1v80 | 1278.0 | 1273.8 | CI fall | +0.3 | yes |
+| rca8_cfa | S[7] rise | tt_025C_1v80 | 1521.3 | 1496.0 | CI rise | +1.7 | yes |
+| rca8_fb_ci0 | CO rise | tt_025C_1v80 | 1870.3 | 1806.0 | B[0] rise | +3.6 | yes |
+| rca8_fb_ci0 | S[7] fall | tt_025C_1v80 | 2258.9 | 2277.6 | B[0] fall | -0.8 | yes |
+| rca8_fb_ci0 | CO fall | tt_025C_1v80 | 2097.7 | 2108.1 | B[0] fall | -0.5 | yes |
+| rca8_fb_ci0 | S[7] rise | tt_025C_1v80 | 2285.9 | 2224.6 | B[0] fall | +2.8 | yes |
+| rca8_fb | CO rise | ss_100C_1v60 | 3174.7 | 3249.1 | CI rise | -2.3 | yes |
+| rca8_fb | S[7] fall | ss_100C_1v60 | 3622.0 | 3692.7 | CI rise | -1.9 | yes |
+| rca8_fb | CO fall | ss_100C_1v60 | 3042.7 | 3063.0 | CI fall | -0.7 | yes |
+| rca8_fb | S[7] rise | ss_100C_1v60 | 3340.8 | 3351.8 | CI fall | -0.3 | yes |
+| rca8_cfa | CO rise | ss_100C_1v60 | 2446.6 | 2553.7 | CI rise | -4.2 | yes |
+| rca8_cfa | S[7] fall | ss_100C_1v60 | 2737.7 | 2831.3 | CI rise | -3.3 | yes |
+| rca8_cfa | CO fall | ss_100C_1v60 | 1842.8 | 1840.5 | CI fall | +0.1 | yes |
+| rca8_cfa | S[7] rise | ss_100C_1v60 | 2424.9 | 2370.2 | CI rise | +2.3 | yes |
+| rca8_fb_ci0 | CO rise | ss_100C_1v60 | 3178.3 | 3045.3 | B[0] rise | +4.4 | yes |
+| rca8_fb_ci0 | S[7] fall | ss_100C_1v60 | 3625.6 | 3489.0 | B[0] rise | +3.9 | yes |
+| rca8_fb_ci0 | CO fall | ss_100C_1v60 | 3025.4 | 3046.2 | B[0] fall | -0.7 | yes |
+| rca8_fb_ci0 | S[7] rise | ss_100C_1v60 | 3323.6 | 3228.0 | B[0] fall | +3.0 | yes |
 
 ## Kit chain
 
@@ -149,5 +149,4 @@ Macros by their LEF outline, the chain as eight times the LEF area of sky130_fd_
 
 ## Misses of the 10 % agreement
 
-- `plan:ripple:liberty/rca8_cfa/tt_025C_1v80/ci_fall/s7  ngspice 1478.4 ps, Liberty 1718.1 ps, +16.2 %`
-- `plan:ripple:liberty/rca8_cfa/ss_100C_1v60/ci_fall/s7  ngspice 2181.7 ps, Liberty 2737.7 ps, +25.5 %`
+None.

@@ -60,10 +60,6 @@ class Case:
     direction: str
     timed: tuple = OUTPUTS
 
-    def inputs(self):
-        ports = [f"{bus}[{bit}]" for bus in "AB" for bit in range(BITS)]
-        return ports if self.subject == TIED else ports + ["CI"]
-
     def levels(self, pin_level):
         """{input: level} with the switched pin at pin_level."""
         found = {f"A[{bit}]": self.a >> bit & 1 for bit in range(BITS)}
@@ -383,7 +379,7 @@ def time_macros(measured, libraries, verilog, folder):
 
 @dataclasses.dataclass(frozen=True)
 class Compared:
-    """One arc of a macro's Liberty at the bench's slew and load, beside the slowest pattern in ngspice."""
+    """One output edge of a macro's Liberty at the bench's slew and load, beside the slowest case in ngspice."""
     macro: str
     corner: str
     pin: str
@@ -407,8 +403,8 @@ def compare_liberty(rows, libraries):
     groups = {}
     for one in rows:
         if one.case.subject != CHAIN:
-            key = (one.case.subject, one.corner, one.case.pin, one.output, one.case.edge(one.output))
-            groups.setdefault(key, []).append(one)
+            group = (one.case.subject, one.corner, one.case.pin, one.output, one.case.edge(one.output))
+            groups.setdefault(group, []).append(one)
     tables = {}
     for (macro, corner, pin, output, edge), measured in groups.items():
         path = Path(libraries) / f"{macro}__{corner}.lib"

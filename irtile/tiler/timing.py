@@ -10,7 +10,7 @@ from irtile.characterise import library
 from irtile.characterise.session import SessionError
 from irtile.study import report as reports
 from irtile.tiler.__main__ import MACROS
-from irtile.tiler.macro import BUS_PINS, SUPPLIES, macro_name
+from irtile.tiler.macro import BUS_PINS, DIRECTIONS, SUPPLIES, macro_name
 from irtile.views import verilog
 from irtile.views.liberty import DELAY_TABLES, SENSES, number, table_lines
 
@@ -159,10 +159,12 @@ def merge(models, path):
 
 def bus_order(names):
     """Scalar pins and bus bits in the order of the macro's ports, bits from 0 up."""
+    ports = list(DIRECTIONS)
+
     def place(name):
         match = BIT.match(name)
         base, bit = (match[1], int(match[2])) if match else (name, -1)
-        return ("A", "B", "CI", "S", "CO").index(base) if base in ("A", "B", "CI", "S", "CO") else 9, bit
+        return ports.index(base) if base in ports else len(ports), bit
     return sorted(names, key=place)
 
 

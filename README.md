@@ -258,7 +258,7 @@ The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_RO
 
 Every target installs the Python dependencies before it runs any of the project's commands. A target that needs the kit first checks `PDK_ROOT`, and stops with one line before it builds anything if `PDK_ROOT` is unset or holds no `sky130A`.
 
-Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`. At commit 16db34c on a clean clone pinned to two cores, `.ci/run` took 1,152 s after its installs, of which pytest took 151 s, the macros 1.3 s, the test channels 0.7 s, characterisation 200 s, the adder regression 24 s and `signoff run` of the three configurations 746 s. Within that run the logic check of the library took 672 s, most of it on the three macros, whose ngspice runs at two corners sample the macros' 17 or 16 inputs.
+Each stage prints its wall time. `.ci/run` installs what it needs and runs `make test` and then `make`. At commit 3aa06d0 on a clean clone pinned to two cores with `taskset -c 2,3`, `.ci/run` took 1,325 s after its installs, of which pytest took 148 s, the macros 1.0 s, the test channels 1.5 s, characterisation 265 s, the timing views 4.1 s, the adder regression 30 s and `signoff run` of the four configurations 845 s. Within that run the logic check of the library took 649 s, most of it on the three macros, whose ngspice runs at two corners sample the macros' 17 or 16 inputs.
 
 `make bench-char` runs serially on one core and prints a line every 10 runs of its second part. On a fresh clone of commit 7838619, pinned to one core with `taskset -c 7 make bench-char`, it took 774 s in all. Of that, one session took 7.3 s and one session a run 746.4 s, a ratio of 102.9.
 
@@ -340,7 +340,7 @@ The adders' met1 routes were narrowed and partly moved at commit 31bedb5 for pin
 
 OpenSTA times the same path of every macro case on the tiler's structural Verilog with the cells' Liberty of the corner, with the pattern set by `set_case_analysis`. Each case must agree with ngspice within 10 %, and the command prints each miss with its key in `signoff/pending`. The report also reads the macros' own Liberty at 40 ps and 5 fF for each output edge, beside the slowest ngspice case of that edge.
 
-`make study` at commit 791a4cc gave these slowest cases, each the carry-in edge that ends on S[7].
+`python -m irtile.study.ripple --report reports/ripple.md`, the line of `make study` that writes the report, gave these slowest cases at commit 791a4cc, each an edge that ends on S[7].
 
 | corner | rca8_fb (ps) | rca8_cfa (ps) | rca8_fb / rca8_cfa | rca8_fb_ci0 (ps) | eight kit fa_1 (ps) |
 |---|---|---|---|---|---|

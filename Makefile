@@ -70,11 +70,12 @@ views: kit lef extract characterise timing
 
 # Reports name the commit that they were made at, so this runs on a committed tree.
 study: kit deps extract
-	$(SIGNOFF) extract $(LIBRARY) sky130_fd_sc_hd__fa_1 --to build/kit --out build/signoff/kit
+	$(SIGNOFF) extract $(LIBRARY) sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__decap_8 --to build/kit --out build/signoff/kit
 	$(PY) -m irtile.characterise.regression --report reports/transitions.md
 	$(PY) -m irtile.study.carry
 	$(PY) -m irtile.study.ripple --report reports/ripple.md
 	$(PY) -m irtile.study.paper
+	$(PY) -m irtile.study.decap --report reports/decap.md
 
 signoff:
 	$(call timed,signoff run,for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, three cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, one case that a random fault draw on the macros found, and four cases that the macros' timing views found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, three cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, one case that a random fault draw on the macros found, four cases that the macros' timing views found, and two cases that measurements of the first filler cells found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -151,5 +151,13 @@ This table lists the findings of the design review of the architecture in the re
      - Minor
      - OpenSTA reads the tiler's structural Verilog in ``build/macros/``, and the committed view carries the specify block. The README says that a flow reads the macro's Liberty and black-box module.
      - ``tests/test_ripple.py`` times rca8_fb with OpenSTA on the tiler's structural Verilog, and ``tests/test_verilog_set.py`` holds the committed view to it with the specify block set aside.
+   * - irtile's tap ended its p-tap's psdm at y = 1.28 um, and the kit's hs fill_1 and decap_4 start theirs at 1.655 um, 5 nm under the well edge. With those cells named in ``library.abuts``, the abutment check failed 12 psdm.1 spacings of 0.375 um.
+     - Serious
+     - The template states the implant edges that it keeps for neighbours, the lowest psdm at 1.655 um and the highest nsdm at the well edge, and the tap ends its psdm psdm.1 below the first. ``library.abuts`` names eight hs cells.
+     - The abutment check of ``signoff run signoff/irtile.toml``. The fault tap_implant_at_well_edge fails it, though the faults check cannot register that (the pending row ``irtile:faults:tap_implant_at_well_edge``), and ``tests/test_tap_implant.py`` plants the same fault in a copy.
+   * - decap_6 held 9.5 fF in 9.59 um2 (1.00 fF/um2) with 0.15 um gates, where the kit's hd decap_8 holds 3.48 fF/um2 with gates near 3 um.
+     - Moderate
+     - decap_6 is redrawn as one nfet and one pfet of 2.08 um gates, whose contact rows sit side by side between the devices. It holds 32.77 fF at tt (3.42 fF/um2). The last 2 % stands open, since the template's bands leave no more gate.
+     - The spec rows decap_6_cap and decap_6_cap_per_area, the fault decap_n_gate_open, ``tests/test_decap.py`` against the oxide estimate, and the pending row ``irtile:spec:decap_6_cap_per_area``.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing and tests/test_tiler.py holds it on the rows of 1 to 40 slices of each adder, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

@@ -74,10 +74,16 @@ class CellLayout:
                 self.cut("mcon", row.site_centre(site), y)
             self.label("met1.label", name, self.width / 2, y)
 
-    def implants(self, lower="nsdm", upper="psdm"):
-        """The implant bands of a logic cell: one type below the well edge and the other above it."""
-        self.rect(lower, 0, -row.IMPLANT_OVERHANG, self.width, row.WELL_EDGE)
-        self.rect(upper, 0, row.WELL_EDGE, self.width, row.ROW_HEIGHT + row.IMPLANT_OVERHANG)
+    def implants(self, lower="nsdm", upper="psdm", upper_edge=row.WELL_EDGE):
+        """The implant bands of a logic cell: one type below the well edge and the other above it.
+
+        An upper edge above the well edge leaves a strip with no implant, which keeps poly contacts there
+        licon.9 from psdm. The edges that neighbours see stay within the template's.
+        """
+        if upper_edge < row.NEIGHBOUR_PSDM_BOTTOM - 1e-9 or upper_edge > row.ROW_HEIGHT - rule("psdm.2") + 1e-9:
+            raise DrawError(f"{self.name}: an upper implant from y = {upper_edge:g} leaves the template")
+        self.rect(lower, 0, -row.IMPLANT_OVERHANG, self.width, row.NEIGHBOUR_NSDM_TOP)
+        self.rect(upper, 0, upper_edge, self.width, row.ROW_HEIGHT + row.IMPLANT_OVERHANG)
 
     def well_labels(self):
         self.label("nwell.label", "VPB", self.width / 2, row.ROW_HEIGHT - row.RAIL_WIDTH / 2)
@@ -221,6 +227,41 @@ class CellLayout:
         for site in range(first, last + 1):
             self.cut("licon1", self.contact_x(site, first, last), licon_bottom + rule("licon.1") / 2)
 
+    def long_device(self, kind, column, length, bottom, top):
+        """One device whose gate of the given length is centred on a gate column, with a licon column at each end.
+
+        Its diffusion spans bottom to top, and its gate poly passes both by poly.8. Returns the gate's x range and
+        (x, [licon centres]) of the left and right ends.
+        """
+        if top - bottom < MODEL_MIN_WIDTH - 1e-9:
+            raise DrawError(f"{self.name}: a {kind} of {top - bottom:g} um is under {MODEL_MIN_WIDTH:g} um; "
+                            "areaid.standardc lets the rules accept 0.36 um, but the device models have no bin there")
+        if length < rule("poly.1a") - 1e-9:
+            raise DrawError(f"{self.name}: a gate of {length:g} um is under poly.1a")
+        if kind == "nfet":
+            low, high = row.NMOS_BOTTOM, snap(row.WELL_EDGE - rule("difftap.9"))
+            self.has_nfet = True
+        elif kind == "pfet":
+            low, high = snap(row.WELL_EDGE + rule("difftap.8")), snap(row.ROW_HEIGHT - rule("poly.2") / 2 - rule("poly.8"))
+        else:
+            raise DrawError(f"{self.name}: unknown device kind {kind!r}")
+        if bottom < low - 1e-9 or top > high + 1e-9:
+            raise DrawError(f"{self.name}: a {kind} from y = {bottom:g} to {top:g} leaves its band of {low:g} to {high:g}")
+        centre = row.gate_column(column)
+        gate = (snap(centre - length / 2), snap(centre + length / 2))
+        reach = rule("licon.11") + rule("licon.1") / 2
+        ends = (snap(gate[0] - reach), snap(gate[1] + reach))
+        left, right = ends[0] - rule("licon.1") / 2 - rule("licon.5a"), ends[1] + rule("licon.1") / 2 + rule("licon.5a")
+        if left < rule("difftap.3") / 2 - 1e-9 or right > self.width - rule("difftap.3") / 2 + 1e-9:
+            raise DrawError(f"{self.name}: a diffusion comes within half of difftap.3 of the cell's side")
+        self.rect("diff", left, bottom, right, top)
+        self.rect("poly", gate[0], bottom - rule("poly.8"), gate[1], top + rule("poly.8"))
+        centres = licon_column(bottom + rule("licon.5c"), top - rule("licon.5c"), kind)
+        for x in ends:
+            for y in centres:
+                self.cut("licon1", x, y)
+        return gate, [(x, centres) for x in ends]
+
     def gate(self, column, y0, y1):
         x = row.gate_column(column)
         if not 0 < column < self.sites:
@@ -234,6 +275,22 @@ class CellLayout:
         self.cut("licon1", x, y)
         self.gate_contacts.append(y)
         return (snap(x - cut), snap(y - cut - rule("li.5")), snap(x + cut), snap(y + cut + rule("li.5")))
+
+    def gate_row(self, x0, x1, y):
+        """Licons centred along a poly strip from x0 to x1 at height y, with npc over them at finish.
+
+        The strip passes the licons by licon.8a along its length. Returns the least li1 rectangle that covers them.
+        """
+        cut, inset = rule("licon.1") / 2, rule("licon.8a")
+        centres = contact_span(x0 + inset, x1 - inset, rule("licon.1"), rule("licon.2"))
+        if not centres:
+            raise DrawError(f"{self.name}: no licon fits a poly strip from x = {x0:g} to {x1:g}")
+        shift = snap((x1 - inset - centres[-1] - cut) / 2)
+        centres = [snap(x + shift) for x in centres]
+        for x in centres:
+            self.cut("licon1", x, y)
+        self.gate_contacts.append(y)
+        return (snap(centres[0] - cut - rule("li.5")), snap(y - cut), snap(centres[-1] + cut + rule("li.5")), snap(y + cut))
 
     def poly_bar(self, x0, x1, y=row.GATE_CONTACT_Y, half=None):
         """Poly joining pads and gate columns, by default as tall as a gate-contact pad."""

@@ -11,6 +11,10 @@ PACKAGE = Path(__file__).resolve().parent
 CELLS = PACKAGE / "cellviews" if (PACKAGE / "cellviews").is_dir() else PACKAGE.parent / "cells"
 
 
+# Cells without logic whose gates may be longer than the logic length.
+LONG_GATES = {"decap_6"}
+
+
 class SchematicError(Exception):
     pass
 
@@ -25,6 +29,7 @@ class Device:
     model: str
     width: float
     length: float
+    line: int = 0
 
     @property
     def kind(self):
@@ -53,6 +58,13 @@ class Schematic:
         if len(widths) > 1:
             raise SchematicError(f"{self.path}: the {kind} fingers of {nets} differ in width: {sorted(widths)}")
         return widths.pop()
+
+    def length(self, kind, **nets):
+        """The one gate length that every matching device shares."""
+        lengths = {one.length for one in self.fingers(kind, **nets)}
+        if len(lengths) > 1:
+            raise SchematicError(f"{self.path}: the {kind} fingers of {nets} differ in length: {sorted(lengths)}")
+        return lengths.pop()
 
 
 def _number(word, path, number):
@@ -97,13 +109,18 @@ def read(name, folder=CELLS):
             if len(nets) != 5 or nets[4] not in models or set(values) - {"w", "l"} or {"w", "l"} - set(values):
                 raise SchematicError(f"{path}:{number}: expected 'Xname drain gate source body model w=W l=L' with "
                                      f"a model of {sorted(models)}, read {text!r}")
-            device = Device(words[0], *nets[:4], nets[4], _number(values["w"], path, number), _number(values["l"], path, number))
+            device = Device(words[0], *nets[:4], nets[4], _number(values["w"], path, number),
+                            _number(values["l"], path, number), number)
             if device.width < tech.MODEL_MIN_WIDTH:
                 raise SchematicError(f"{path}:{number}: {device.name} is {device.width:g} um wide, under the "
                                      f"{tech.MODEL_MIN_WIDTH:g} um that the device models accept")
-            if abs(device.length - tech.GATE_LENGTH) > 1e-9:
-                raise SchematicError(f"{path}:{number}: {device.name} has l = {device.length:g} um; irtile draws only "
-                                     f"{tech.GATE_LENGTH:g} um")
+            if name in LONG_GATES:
+                if device.length < tech.GATE_LENGTH - 1e-9 or abs(device.length - tech.snap(device.length)) > 1e-9:
+                    raise SchematicError(f"{path}:{number}: {device.name} has l = {device.length:g} um; a long gate is "
+                                         f"at least {tech.GATE_LENGTH:g} um and on the {tech.GRID:g} um grid")
+            elif abs(device.length - tech.GATE_LENGTH) > 1e-9:
+                raise SchematicError(f"{path}:{number}: {device.name} has l = {device.length:g} um; irtile draws "
+                                     f"logic with {tech.GATE_LENGTH:g} um only")
             devices.append(device)
         else:
             raise SchematicError(f"{path}:{number}: cannot read {text!r}")

@@ -26,6 +26,12 @@ NWELL_OVERHANG = 0.19
 # The n-well also passes both side edges by this much, so that a lone one-site cell meets nwell.1 (0.84 um).
 NWELL_SIDE_OVERHANG = 0.19
 
+# The implant edges that every cell keeps for its neighbours. irtile's logic cells and the kit's hs logic
+# cells turn from nsdm to psdm at the well edge, and the kit's hs fill and decap cells turn 5 nm below it. A
+# tap keeps psdm.1 from the lowest psdm and nsdm.1 from the highest nsdm that a neighbour may draw.
+NEIGHBOUR_NSDM_TOP = WELL_EDGE
+NEIGHBOUR_PSDM_BOTTOM = 1.655
+
 # nsdm passes the VGND edge and psdm the VPWR edge by this much, for the same reason as the n-well.
 IMPLANT_OVERHANG = 0.19
 

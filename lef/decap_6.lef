@@ -43,8 +43,8 @@ MACRO decap_6
   END VNB
   OBS
     LAYER li1 ;
-      POLYGON 0.000 3.245 0.155 3.245 0.155 1.120 0.325 1.120 0.325 3.245 0.660 3.245 0.660 2.065 0.830 2.065 0.830 3.245 1.115 3.245 1.115 2.065 1.285 2.065 1.285 3.245 1.595 3.245 1.595 2.065 1.765 2.065 1.765 3.245 2.050 3.245 2.050 2.065 2.220 2.065 2.220 3.245 2.880 3.245 2.880 3.415 0.000 3.415 ;
-      POLYGON 2.880 0.085 2.725 0.085 2.725 1.630 2.555 1.630 2.555 0.085 2.220 0.085 2.220 1.020 2.050 1.020 2.050 0.085 1.765 0.085 1.765 1.020 1.595 1.020 1.595 0.085 1.285 0.085 1.285 1.020 1.115 1.020 1.115 0.085 0.830 0.085 0.830 1.020 0.660 1.020 0.660 0.085 0.000 0.085 0.000 -0.085 2.880 -0.085 ;
+      POLYGON 0.000 3.245 0.175 3.245 0.175 2.105 1.680 2.105 1.680 1.235 2.705 1.235 2.705 3.245 2.880 3.245 2.880 3.415 0.000 3.415 ;
+      POLYGON 0.000 0.085 0.000 -0.085 2.880 -0.085 2.880 0.085 2.705 0.085 2.705 1.065 1.200 1.065 1.200 1.605 0.175 1.605 0.175 0.085 ;
   END
 END decap_6
 

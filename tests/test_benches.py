@@ -14,23 +14,24 @@ CASES = Path(__file__).resolve().parent / "cases" / "benches"
 LIMITS = ROOT / "signoff" / "irtile.limits.toml"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-# case, figure, what the case holds, and the bound it lies past
+# case, spec row, what the case holds, and the bound it lies past
 PAST = [
-    ("tap_leaky", "tap.leakage_pa", 1.1, "max"),
-    ("tap_sourcing", "tap.leakage_pa", -1.1, "min"),
-    ("tap_wide", "tap.cap_ff", 0.55, "max"),
-    ("fill_1_leaky", "fill_1.leakage_pa", 1.1, "max"),
-    ("fill_1_sourcing", "fill_1.leakage_pa", -1.1, "min"),
-    ("fill_1_wells", "fill_1.cap_ff", 0.55, "max"),
-    ("decap_6_leaky", "decap_6.leakage_pa", 1.1, "max"),
-    ("decap_6_small", "decap_6.cap_ff", 8.9, "min"),
-    ("carry_bridge_slow", "carry.bridge_over_mirror_rise", 1.0196, "max"),
-    ("carry_bridge_slow", "carry.bridge_over_mirror_fall", 1.0196, "max"),
+    ("tap_leaky", "tap_leakage", 1.1, "max"),
+    ("tap_sourcing", "tap_leakage", -1.1, "min"),
+    ("tap_wide", "tap_cap", 0.55, "max"),
+    ("fill_1_leaky", "fill_1_leakage", 1.1, "max"),
+    ("fill_1_sourcing", "fill_1_leakage", -1.1, "min"),
+    ("fill_1_wells", "fill_1_cap", 0.55, "max"),
+    ("decap_6_leaky", "decap_6_leakage", 1.1, "max"),
+    ("decap_6_small", "decap_6_cap", 31.4, "min"),
+    ("decap_6_under_kit", "decap_6_cap_per_area", 33.3, "min"),
+    ("carry_bridge_slow", "carry_rise_bridge_over_mirror", 1.0196, "max"),
+    ("carry_bridge_slow", "carry_fall_bridge_over_mirror", 1.0196, "max"),
 ]
 
 
 def rows():
-    return {row["figure"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
 
 
 # The cell's netlist stands where signoff puts the extracted one, and vdd is set as a corner sets it.
@@ -49,22 +50,26 @@ def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-@pytest.mark.parametrize("case, figure, held, bound", PAST)
-def test_case_just_past_a_limit_reads_past_it(tmp_path, case, figure, held, bound):
-    bench, name = figure.split(".")
+@pytest.mark.parametrize("case, name, held, bound", PAST)
+def test_case_just_past_a_limit_reads_past_it(tmp_path, case, name, held, bound):
+    row = rows()[name]
+    bench, figure = row["figure"].split(".")
     code, text = simulate(tmp_path, bench, CASES / f"{case}.spice")
     assert code == 0, text
-    value = figures(text)[name]
+    value = figures(text)[figure]
     assert value == pytest.approx(held, rel=1e-3)
-    limit = rows()[figure][bound]
-    assert value > limit if bound == "max" else value < limit
+    assert value > row[bound] if bound == "max" else value < row[bound]
+
+
+def test_case_between_the_two_capacitance_rows_passes_the_lower():
+    assert rows()["decap_6_cap"]["min"] < 33.3 < rows()["decap_6_cap_per_area"]["min"]
 
 
 def test_every_bound_of_the_benches_has_a_case_past_it():
     benches = {path.stem for path in BENCHES.glob("*.sp")}
-    bounds = {(figure, bound) for figure, row in rows().items() if figure.split(".")[0] in benches
+    bounds = {(name, bound) for name, row in rows().items() if row["figure"].split(".")[0] in benches
               for bound in ("min", "max") if bound in row}
-    assert bounds == {(figure, bound) for _, figure, _, bound in PAST}
+    assert bounds == {(name, bound) for _, name, _, bound in PAST}
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -73,7 +78,7 @@ def test_bridge_a_little_faster_reads_under_the_carry_limit(tmp_path, edge):
     assert code == 0, text
     value = figures(text)[f"bridge_over_mirror_{edge}"]
     assert value == pytest.approx(0.9806, rel=1e-3)
-    assert value < rows()[f"carry.bridge_over_mirror_{edge}"]["max"]
+    assert value < rows()[f"carry_{edge}_bridge_over_mirror"]["max"]
 
 
 def test_carry_bench_without_the_adders_prints_no_figure(tmp_path):

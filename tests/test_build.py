@@ -91,6 +91,30 @@ def test_bad_device_or_name_stops_build(tmp_path, capsys, case, names):
     assert files(tmp_path) == []
 
 
+@pytest.mark.parametrize("case, names", [
+    ("decap_short_gate", [":3", "XN0", "0.145 um", "at least 0.15 um"]),
+    ("decap_off_grid_gate", [":4", "XP0", "2.082 um", "grid"]),
+    ("decap_wide_nfet", ["0.68 um", "1.05", "1.045"]),
+    ("decap_two_nfets", ["one long device of each kind"]),
+])
+def test_decap_that_does_not_fit_its_drawing_stops_build(tmp_path, capsys, case, names):
+    folder = CASES / case
+    code, error = run(capsys, "decap_6", "--out", tmp_path, "--schematics", folder)
+    assert code == 1
+    assert_one_line(error, folder / "decap_6.spice", *names)
+    assert files(tmp_path) == []
+
+
+def test_decap_draws_the_lengths_of_its_schematic(tmp_path, capsys):
+    code, error = run(capsys, "decap_6", "--out", tmp_path)
+    assert (code, error) == (0, "")
+    cell = gdstk.read_gds(tmp_path / "gds/decap_6.gds").top_level()[0]
+    gates = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == tech.layer("poly")]
+    diffusions = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == tech.layer("diff")]
+    channels = [gdstk.boolean(gates, [diffusion], "and")[0].bounding_box() for diffusion in diffusions]
+    assert sorted((round(x1 - x0, 6), round(y1 - y0, 6)) for (x0, y0), (x1, y1) in channels) == [(2.08, 0.675), (2.08, 1.255)]
+
+
 def test_unknown_kit_stops_build(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     code, error = run(capsys, "inv_2", "--out", tmp_path)

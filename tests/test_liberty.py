@@ -179,6 +179,10 @@ def test_numbers_round_by_at_most_a_hundredth_of_a_percent(value):
     assert abs(float(text) - value) <= 1e-4 * abs(value)
 
 
+def test_negative_zero_is_written_as_zero():
+    assert liberty.number(-0.0) == "0"
+
+
 def broken(tmp_path, change, cell="inv_2", corner="tt_025C_1v80", case=GOOD):
     results = tmp_path / "results"
     shutil.copytree(case, results)

@@ -178,3 +178,75 @@ def test_own_route_that_stops_short_of_the_landing_is_refused():
     layout = pin_with_own_route(joined=True, overlap=False)
     with pytest.raises(DrawError, match="within m1.2 of the L1M1_PR landing on pin A"):
         layout.finish()
+
+
+def boxes_on(cell, name):
+    return sorted(tuple(round(value, 6) for point in polygon.bounding_box() for value in point)
+                  for polygon in cell.polygons if (polygon.layer, polygon.datatype) == tech.layer(name))
+
+
+def test_long_device_centres_its_gate_and_contacts_both_ends():
+    layout = CellLayout("probe", 6)
+    gate, ends = layout.long_device("pfet", 3, 2.08, 1.84, 3.095)
+    assert gate == (0.4, 2.48)
+    assert [x for x, _ in ends] == [0.26, 2.62]
+    assert boxes_on(layout.finish(), "diff") == [(0.135, 1.84, 2.745, 3.095)]
+
+
+@pytest.mark.parametrize("kind, bottom, top, refused", [
+    ("nfet", 0.37, 1.32, False), ("nfet", 0.37, 1.325, True), ("nfet", 0.365, 0.8, True),
+    ("pfet", 1.84, 3.095, False), ("pfet", 1.84, 3.1, True), ("pfet", 1.835, 2.5, True),
+])
+def test_long_device_just_past_its_band_is_refused(kind, bottom, top, refused):
+    layout = CellLayout("probe", 6)
+    if refused:
+        with pytest.raises(DrawError, match="leaves its band"):
+            layout.long_device(kind, 3, 2.08, bottom, top)
+    else:
+        layout.long_device(kind, 3, 2.08, bottom, top)
+
+
+@pytest.mark.parametrize("length, refused", [(2.08, False), (2.09, True)])
+def test_long_device_whose_contacts_pass_the_cell_side_is_refused(length, refused):
+    layout = CellLayout("probe", 6)
+    if refused:
+        with pytest.raises(DrawError, match="difftap.3"):
+            layout.long_device("nfet", 3, length, 0.37, 1.0)
+    else:
+        layout.long_device("nfet", 3, length, 0.37, 1.0)
+
+
+def test_long_device_under_model_minimum_is_refused():
+    with pytest.raises(DrawError, match=r"0\.415 um is under 0\.42 um"):
+        CellLayout("probe", 6).long_device("nfet", 3, 2.08, 0.37, 0.785)
+
+
+def test_gate_row_centres_its_licons_on_the_strip():
+    layout = CellLayout("probe", 6)
+    box = layout.gate_row(0.4, 1.335, 1.52)
+    licons = boxes_on(layout.finish(), "licon1")
+    # 0.775 um between the strip's insets holds two licons with 0.265 um over, split 0.13 and 0.135
+    assert [(x0, x1) for x0, _, x1, _ in licons] == [(0.61, 0.78), (0.95, 1.12)]
+    assert box == (0.53, 1.435, 1.2, 1.605)
+
+
+@pytest.mark.parametrize("x1, count", [(0.73, 1), (0.725, 0)])
+def test_gate_row_too_short_for_a_licon_is_refused(x1, count):
+    layout = CellLayout("probe", 6)
+    if count:
+        layout.gate_row(0.4, x1, 1.52)
+        assert len(boxes_on(layout.finish(), "licon1")) == count
+    else:
+        with pytest.raises(DrawError, match="no licon fits"):
+            layout.gate_row(0.4, x1, 1.52)
+
+
+@pytest.mark.parametrize("edge, refused", [(1.655, False), (1.65, True), (2.95, False), (2.955, True)])
+def test_upper_implant_edge_just_past_the_template_is_refused(edge, refused):
+    layout = CellLayout("probe", 6)
+    if refused:
+        with pytest.raises(DrawError, match="leaves the template"):
+            layout.implants(upper_edge=edge)
+    else:
+        layout.implants(upper_edge=edge)
+        assert boxes_on(layout.finish(), "psdm")[0][1] == edge

@@ -11,9 +11,8 @@ def draw(schematic):
 
     # Each tap's own implant keeps nsdm.1 and psdm.1 from the same implant of the neighbours' bands,
     # and the strips along the rails carry those bands through the cell.
-    space = rule("psdm.1")
-    p_implant = (row.IMPLANT_OVERHANG, row.WELL_EDGE - space)
-    n_implant = (row.WELL_EDGE + space, top - row.IMPLANT_OVERHANG)
+    p_implant = (row.IMPLANT_OVERHANG, row.NEIGHBOUR_PSDM_BOTTOM - rule("psdm.1"))
+    n_implant = (row.NEIGHBOUR_NSDM_TOP + rule("nsdm.1"), top - row.IMPLANT_OVERHANG)
     layout.rect("nsdm", 0, -row.IMPLANT_OVERHANG, layout.width, p_implant[0])
     layout.rect("psdm", 0, p_implant[0], layout.width, p_implant[1])
     layout.rect("nsdm", 0, n_implant[0], layout.width, n_implant[1])

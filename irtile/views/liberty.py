@@ -33,7 +33,8 @@ class LibertyError(Exception):
 
 def number(value):
     """Six significant digits, so that rounding moves no value by more than 0.01 %."""
-    return numpy.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
+    # adding 0.0 turns a negative zero, which a leakage of solver residue can round to, into 0
+    return numpy.format_float_positional(value + 0.0, precision=6, unique=False, fractional=False, trim="-")
 
 
 class Reader:

@@ -6,7 +6,7 @@ So far the library holds seven drawn cells, among them both adders, the channel 
 
 ## Cells
 
-Every cell sits in one row of 3.33 um on sites of 0.48 um (`irtile_site`) and is tapless. Devices are `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8` with L = 0.15 um.
+Every cell sits in one row of 3.33 um on sites of 0.48 um (`irtile_site`) and is tapless. Devices are `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8`, with L = 0.15 um in every cell but decap_6, whose two gates are 2.08 um long.
 
 | cell | function | width in sites | state |
 |---|---|---|---|
@@ -22,6 +22,19 @@ Every cell sits in one row of 3.33 um on sites of 0.48 um (`irtile_site`) and is
 The states are those of `signoff run signoff/irtile.toml` in `.ci/run` on a clone of commit 10ed4c6, where drc, lvs, logic, liberty, arcs and spec passed for every drawn cell that they apply to. The transistor counts are those that `python -m irtile.study.count fa_fb_1 fa_cfa_1` printed at commit 7838619, for the schematic and the extracted netlist alike, and no device of either adder has changed since.
 
 Each cell has a hand-written schematic `cells/NAME.spice`, which states the device sizes once, a function model `cells/NAME.v` without delays, and a layout generator `irtile/cells/NAME.py`. The models of tap, fill_1 and decap_6 declare only the power pins of their schematics, so that a netlist that places them can be read and simulated. The row template is `irtile/template.py` and the design-rule table is `irtile/tech.py`.
+
+signoff's abutment check lays every cell beside every other cell and beside the eight hs cells of the kit that `library.abuts` in `signoff/irtile.toml` names, in every flip. The template states the implant edges that every cell keeps for its neighbours. irtile's logic cells turn from nsdm to psdm at the well edge, y = 1.66 um, and the kit's hs fill and decap cells 5 nm below it, so the tap ends its p-tap's psdm psdm.1 below y = 1.655 um.
+
+### Decoupling
+
+decap_6 is one nfet of 0.675 um with its gate on VPWR and one pfet of 1.255 um with its gate on VGND, both 2.08 um long. Each gate reaches into the band between the devices along one half of the cell, where its contact row sits beside the other's. The table gives the figures of `python -m irtile.study.decap --report reports/decap.md` at commit 531b9a8, which runs the bench of decap_6's spec rows on the netlists that `signoff extract` writes, beside the kit's hd decap_8 run the same way.
+
+| cell | capacitance, tt (fF) | capacitance, ss (fF) | leakage into VPWR, tt (pA) | area (um2) | capacitance per area, tt (fF/um2) |
+|---|---|---|---|---|---|
+| decap_6 | 32.77 | 32.27 | 1.4e-05 | 9.59 | 3.42 |
+| sky130_fd_sc_hd__decap_8 | 34.82 | 34.23 | 1.0e-05 | 10.01 | 3.48 |
+
+decap_6 holds 98 % of the kit cell's capacitance per area. Six sites leave 2.08 um of gate between the diffusion contacts at the cell's ends, and the template leaves 1.93 um of device width, since lvtn's inset holds the nfet 0.37 um above VGND, poly.2 to the next row holds the pfet's poly 0.105 um under VPWR, and the p gate's contact row needs 0.795 um between the devices. The spec row decap_6_cap_per_area asks for the kit's density and stands open in `signoff/pending`. Both leakages are solver residue, since the models have gate tunnelling off and every junction of the cells sits at zero bias.
 
 ## Adders
 
@@ -249,7 +262,7 @@ The project needs Python 3.11 with `venv`, GNU Make, the sky130A kit in `$PDK_RO
 | `make views` | builds the LEF, Liberty, Verilog, black-box and macro schematic views and copies them into `lef/`, `lib/`, `verilog/`, `verilog/blackbox/` and `spice/`, where they are committed |
 | `make lef` | builds the cells and the macros and copies their LEF into `lef/` |
 | `make regression` | runs the adders' transition regression and its fresh-session check, and writes `build/reports/transitions.md` |
-| `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1`, then writes `reports/transitions.md`, `reports/carry.md`, `reports/ripple.md` and `reports/paper.md` |
+| `make study` | extracts the kit's `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__decap_8`, then writes `reports/transitions.md`, `reports/carry.md`, `reports/ripple.md`, `reports/paper.md` and `reports/decap.md` |
 | `make bench-char` | times the characterisation of inv_2 at tt in one session against one session a run, and prints the ratio |
 | `make channels` | frames and routes the router's test channels, and builds rca8_fb_edge, into `build/channels/` |
 | `make bench-router` | times the router on random channels of 100, 1,000 and 10,000 columns, and prints the ratios |
@@ -309,13 +322,14 @@ tap, fill_1 and decap_6 have no logic. Each has a bench in `benches/` whose spec
 
 ## Study
 
-`make study` writes four reports, each naming the command and the commit that made it. Run it on a committed tree.
+`make study` writes five reports, each naming the command and the commit that made it. Run it on a committed tree.
 
 | report | holds |
 |---|---|
 | `reports/transitions.md` | the adder regression above |
 | `reports/carry.md` | CI to CO delay and the energy of a CI cycle of fa_fb_1, fa_cfa_1 and the kit's sky130_fd_sc_hd__fa_1 at tt and ss, with a 40 ps input slew and 5 fF on each output, and the three areas |
 | `reports/ripple.md` | the carry ripple of the three macros on their extracted netlists at tt and ss, each case beside OpenSTA and the macros' Liberty beside ngspice, eight extracted kit fa_1 chained beside them, the energy of a carry-in cycle and the areas |
+| `reports/decap.md` | the capacitance and leakage of decap_6 and the kit's sky130_fd_sc_hd__decap_8 between their rails at tt and ss, and their areas |
 | `reports/paper.md` | the legible figures of Table 1 and the delay ranking of "High Performance Bridge Style Full Adder Structure", beside the same figures of our adders |
 
 The carry table runs our adders on their extracted netlists and on their schematics, and the kit cell on its SPICE netlist and on the netlist that `signoff extract` gives for its layout. The kit cell is drawn with nfet_01v8 and pfet_01v8_hvt devices, and our adders with nfet_01v8_lvt and pfet_01v8. The paper's figures are printed for comparison only and are never a pass mark.

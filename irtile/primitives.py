@@ -82,7 +82,7 @@ class CellLayout:
         """
         if upper_edge < row.NEIGHBOUR_PSDM_BOTTOM - 1e-9 or upper_edge > row.ROW_HEIGHT - rule("psdm.2") + 1e-9:
             raise DrawError(f"{self.name}: an upper implant from y = {upper_edge:g} leaves the template")
-        self.rect(lower, 0, -row.IMPLANT_OVERHANG, self.width, row.NEIGHBOUR_NSDM_TOP)
+        self.rect(lower, 0, -row.IMPLANT_OVERHANG, self.width, min(row.NEIGHBOUR_NSDM_TOP, upper_edge))
         self.rect(upper, 0, upper_edge, self.width, row.ROW_HEIGHT + row.IMPLANT_OVERHANG)
 
     def well_labels(self):
@@ -238,11 +238,12 @@ class CellLayout:
                             "areaid.standardc lets the rules accept 0.36 um, but the device models have no bin there")
         if length < rule("poly.1a") - 1e-9:
             raise DrawError(f"{self.name}: a gate of {length:g} um is under poly.1a")
+        # A long pfet may pass the logic band's top, since its poly still keeps half of poly.2 from the row's edge.
         if kind == "nfet":
-            low, high = row.NMOS_BOTTOM, snap(row.WELL_EDGE - rule("difftap.9"))
+            low, high = row.NMOS_BOTTOM, row.NMOS_TOP
             self.has_nfet = True
         elif kind == "pfet":
-            low, high = snap(row.WELL_EDGE + rule("difftap.8")), snap(row.ROW_HEIGHT - rule("poly.2") / 2 - rule("poly.8"))
+            low, high = row.PMOS_BOTTOM, snap(row.ROW_HEIGHT - rule("poly.2") / 2 - rule("poly.8"))
         else:
             raise DrawError(f"{self.name}: unknown device kind {kind!r}")
         if bottom < low - 1e-9 or top > high + 1e-9:

@@ -29,7 +29,6 @@ class Device:
     model: str
     width: float
     length: float
-    line: int = 0
 
     @property
     def kind(self):
@@ -109,8 +108,7 @@ def read(name, folder=CELLS):
             if len(nets) != 5 or nets[4] not in models or set(values) - {"w", "l"} or {"w", "l"} - set(values):
                 raise SchematicError(f"{path}:{number}: expected 'Xname drain gate source body model w=W l=L' with "
                                      f"a model of {sorted(models)}, read {text!r}")
-            device = Device(words[0], *nets[:4], nets[4], _number(values["w"], path, number),
-                            _number(values["l"], path, number), number)
+            device = Device(words[0], *nets[:4], nets[4], _number(values["w"], path, number), _number(values["l"], path, number))
             if device.width < tech.MODEL_MIN_WIDTH:
                 raise SchematicError(f"{path}:{number}: {device.name} is {device.width:g} um wide, under the "
                                      f"{tech.MODEL_MIN_WIDTH:g} um that the device models accept")

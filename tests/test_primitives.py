@@ -194,7 +194,7 @@ def test_long_device_centres_its_gate_and_contacts_both_ends():
 
 
 @pytest.mark.parametrize("kind, bottom, top, refused", [
-    ("nfet", 0.37, 1.32, False), ("nfet", 0.37, 1.325, True), ("nfet", 0.365, 0.8, True),
+    ("nfet", 0.37, 1.19, False), ("nfet", 0.37, 1.195, True), ("nfet", 0.365, 0.8, True),
     ("pfet", 1.84, 3.095, False), ("pfet", 1.84, 3.1, True), ("pfet", 1.835, 2.5, True),
 ])
 def test_long_device_just_past_its_band_is_refused(kind, bottom, top, refused):
@@ -249,4 +249,6 @@ def test_upper_implant_edge_just_past_the_template_is_refused(edge, refused):
             layout.implants(upper_edge=edge)
     else:
         layout.implants(upper_edge=edge)
-        assert boxes_on(layout.finish(), "psdm")[0][1] == edge
+        cell = layout.finish()
+        assert boxes_on(cell, "psdm")[0][1] == edge
+        assert boxes_on(cell, "nsdm")[0][3] == min(edge, row.WELL_EDGE)

@@ -158,6 +158,6 @@ This table lists the findings of the design review of the architecture in the re
    * - decap_6 held 9.5 fF in 9.59 um2 (1.00 fF/um2) with 0.15 um gates, where the kit's hd decap_8 holds 3.48 fF/um2 with gates near 3 um.
      - Moderate
      - decap_6 is redrawn as one nfet and one pfet of 2.08 um gates, whose contact rows sit side by side between the devices. It holds 32.77 fF at tt (3.42 fF/um2). The last 2 % stands open, since the template's bands leave no more gate.
-     - The spec rows decap_6_cap and decap_6_cap_per_area, the fault decap_n_gate_open, ``tests/test_decap.py`` against the oxide estimate, and the pending row ``irtile:spec:decap_6_cap_per_area``.
+     - The spec row decap_6_cap, the goal decap_6_cap_per_area, the fault decap_n_gate_open, ``tests/test_decap.py`` against the oxide estimate, and the pending row ``irtile:goals:decap_6_cap_per_area``.
 
 The design review of the architecture also names items that it checked and found sound. Of these, tests/test_template.py holds the tap spacing and tests/test_tiler.py holds it on the rows of 1 to 40 slices of each adder, tests/test_primitives.py holds the 0.42 um model bin as the narrowest finger drawn, and irtile/template.py with its test holds the platform's track plan. The drc check of ``signoff run signoff/irtile.toml`` runs the kit's rules, the lvtn rules among them, on the seven drawn cells, each drawn inside areaid.standardc. The rebuilt check of ``signoff run signoff/irtile.toml`` compares the committed Liberty with the one just built, and the characteriser lists leakage states in the counting order of their input levels. ``tests/test_sizing.py`` simulates the schematics of fa_fb_1 and fa_cfa_1 at all eight input states against their function models, which holds the bridge networks with the same network in the pull-up, and the lvs check matches both layouts to those schematics. fa_cfa_1 is drawn in 17 sites.

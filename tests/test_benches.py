@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from irtile.characterise import session
+from irtile.study import report as reports
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -24,7 +25,6 @@ PAST = [
     ("fill_1_wells", "fill_1_cap", 0.55, "max"),
     ("decap_6_leaky", "decap_6_leakage", 1.1, "max"),
     ("decap_6_small", "decap_6_cap", 31.4, "min"),
-    ("decap_6_under_kit", "decap_6_cap_per_area", 33.3, "min"),
     ("carry_bridge_slow", "carry_rise_bridge_over_mirror", 1.0196, "max"),
     ("carry_bridge_slow", "carry_fall_bridge_over_mirror", 1.0196, "max"),
 ]
@@ -61,8 +61,21 @@ def test_case_just_past_a_limit_reads_past_it(tmp_path, case, name, held, bound)
     assert value > row[bound] if bound == "max" else value < row[bound]
 
 
-def test_case_between_the_two_capacitance_rows_passes_the_lower():
-    assert rows()["decap_6_cap"]["min"] < 33.3 < rows()["decap_6_cap_per_area"]["min"]
+def goal(name):
+    return next(one for one in tomllib.loads(LIMITS.read_text())["goal"] if one["figure"] == name)
+
+
+# The goal divides the tt figure of the stretch row by the area that the lvs check reports, the LEF outline.
+def test_case_just_under_the_kit_density_misses_the_goal_and_meets_the_least_capacitance(tmp_path):
+    row = goal("decap_6_cap_per_area")
+    assert row["value"] == "spec.decap_6_cap_tt / decap_6.area_um2"
+    assert rows()["decap_6_cap_tt"]["figure"] == "decap_6.cap_ff"
+    code, text = simulate(tmp_path, "decap_6", CASES / "decap_6_under_kit.spice")
+    assert code == 0, text
+    value = figures(text)["cap_ff"]
+    assert value == pytest.approx(33.3, rel=1e-3)
+    assert value / reports.area(ROOT / "lef" / "decap_6.lef", "decap_6") < row["min"]
+    assert value > rows()["decap_6_cap"]["min"]
 
 
 def test_every_bound_of_the_benches_has_a_case_past_it():

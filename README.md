@@ -34,7 +34,7 @@ decap_6 is one nfet of 0.675 um with its gate on VPWR and one pfet of 1.255 um w
 | decap_6 | 32.77 | 32.27 | 1.4e-05 | 9.59 | 3.42 |
 | sky130_fd_sc_hd__decap_8 | 34.82 | 34.23 | 1.0e-05 | 10.01 | 3.48 |
 
-decap_6 holds 98 % of the kit cell's capacitance per area. Six sites leave 2.08 um of gate between the diffusion contacts at the cell's ends, and the template leaves 1.93 um of device width, since lvtn's inset holds the nfet 0.37 um above VGND, poly.2 to the next row holds the pfet's poly 0.105 um under VPWR, and the p gate's contact row needs 0.795 um between the devices. The spec row decap_6_cap_per_area asks for the kit's density and stands open in `signoff/pending`. Both leakages are solver residue, since the models have gate tunnelling off and every junction of the cells sits at zero bias.
+decap_6 holds 98 % of the kit cell's capacitance per area. Six sites leave 2.08 um of gate between the diffusion contacts at the cell's ends, and the template leaves 1.93 um of device width, since lvtn's inset holds the nfet 0.37 um above VGND, poly.2 to the next row holds the pfet's poly 0.105 um under VPWR, and the p gate's contact row needs 0.795 um between the devices. The goal decap_6_cap_per_area in `signoff/irtile.limits.toml` asks for the kit's density at tt and stands open in `signoff/pending`. Both leakages are solver residue, since the models have gate tunnelling off and every junction of the cells sits at zero bias.
 
 ## Adders
 

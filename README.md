@@ -36,6 +36,13 @@ decap_6 is one nfet of 0.675 um with its gate on VPWR and one pfet of 1.255 um w
 
 decap_6 holds 98 % of the kit cell's capacitance per area. Six sites leave 2.08 um of gate between the diffusion contacts at the cell's ends, and the template leaves 1.93 um of device width, since lvtn's inset holds the nfet 0.37 um above VGND, poly.2 to the next row holds the pfet's poly 0.105 um under VPWR, and the p gate's contact row needs 0.795 um between the devices. The goal decap_6_cap_per_area in `signoff/irtile.limits.toml` asks for the kit's density at tt and stands open in `signoff/pending`. Both leakages are solver residue, since the models have gate tunnelling off and every junction of the cells sits at zero bias.
 
+| fault | change | must fail |
+|---|---|---|
+| decap_n_gate_open | no li1 from the n gate's contact row to VPWR | spec row decap_6_cap |
+| tap_implant_at_well_edge | the template's lowest neighbour psdm back at the well edge, so the tap's psdm ends at 1.28 um | abutment beside the kit's hs fill_1 and decap_4 |
+
+signoff's faults check cannot register the second catch, since the abutment item passes and fails under different names, so `tests/test_tap_implant.py` plants that fault in a copy and `signoff/pending` holds the check's item.
+
 ## Adders
 
 The adders are drawn by one module, `irtile/cells/adder.py`, from a table in each cell's generator. The table gives the diffusion strips with the net of every contact, the gate signal of every column, where each gate contact sits, and each route between two contacts, gate contacts, n to p straps or pin access points, on a met1 track or an li1 lane. Device widths come from the schematic, and a device of the table that the schematic lacks stops the build. Every contact holds one licon at the rail end of its diffusion, which keeps li1 lanes free between the diffusions and the gate-contact row. A met1 route is a 0.14 um wire with a 0.23 um landing around each of its two mcons. The sizes of fa_fb_1 were chosen for the CI to CO path, as `doc/sizing.rst` records, and fa_cfa_1 takes the same widths gate for gate.

@@ -13,8 +13,8 @@ def draw(schematic):
     layout = CellLayout("decap_6", SITES)
     cut = rule("licon.1") / 2
 
-    # The pfet starts on the well's inner edge. The p gate's contact row sits licon.9 + psdm.5a below it,
-    # and psdm starts psd.5a below the pfet, so the row lies in the strip without implant.
+    # The pfet starts on the well's inner edge, and the p gate's contact row sits licon.9 + psdm.5a below it.
+    # psdm starts psd.5a below the pfet, which leaves licon.9 between it and the row.
     p_bottom = snap(row.WELL_EDGE + rule("difftap.8"))
     p_top = snap(p_bottom + pfet[0].width)
     p_row = snap(p_bottom - rule("licon.9+psdm.5a") - cut)
@@ -43,14 +43,14 @@ def draw(schematic):
     p_contacts = layout.gate_row(p_gate[0], left, p_row)
     n_contacts = layout.gate_row(right, n_gate[1], n_row)
 
-    # VGND: the nfet's ends and a plate over the n gate, rising to the p gate's row on the left
+    # VGND plate over the n gate, up to the p gate's row
     for x, centres in n_ends:
         layout.rail_strap("nfet", x, centres)
     vgnd_top = snap(n_contacts[1] - rule("li.3"))
     layout.li1(n_ends[0][0] - cut, rail_reach("nfet"), n_ends[1][0] + cut, vgnd_top)
     layout.li1(n_ends[0][0] - cut, vgnd_top, p_contacts[2], p_contacts[3])
 
-    # VPWR: the pfet's ends and a plate over the p gate, falling to the n gate's row on the right
+    # VPWR plate over the p gate, down to the n gate's row
     straps = [layout.rail_strap("pfet", x, centres) for x, centres in p_ends]
     vpwr_bottom = min(strap[1] for strap in straps)
     if vpwr_bottom - p_contacts[3] < rule("li.3") - 1e-9:

@@ -1,7 +1,6 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 from irtile.characterise import library, session
 from irtile.characterise.session import SessionError
 from irtile.study import report as reports
+from irtile.study.carry import CarryError, kit_file
 
 GENERATOR = "python -m irtile.study.decap"
 ROOT = Path(__file__).resolve().parents[2]
@@ -41,13 +41,6 @@ class Figure:
 
 def extract_command(folder):
     return f"signoff extract signoff/irtile.toml {KIT_CELL} --to {folder} --out build/signoff/kit"
-
-
-def kit_file(path, option):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DecapError(f"PDK_ROOT is not set, so {path.name} cannot be found; give {option}")
-    return Path(root) / path
 
 
 def deck(netlist, corner, model_file, bench=BENCH):
@@ -165,7 +158,7 @@ def main(argv=None):
         found = run(chosen, corners, areas, args.runs)
         args.report.parent.mkdir(parents=True, exist_ok=True)
         args.report.write_text(report(found, chosen, revision, command))
-    except (DecapError, SessionError, reports.ReportError, OSError) as error:
+    except (DecapError, CarryError, SessionError, reports.ReportError, OSError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     print(table(found))

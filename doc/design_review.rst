@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, three cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, one case that a random fault draw on the macros found, four cases that the macros' timing views found, and two cases that measurements of the first filler cells found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, three cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, one case that a random fault draw on the macros found, four cases that the macros' timing views found, and two cases that measurements of the tap and decap_6 found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1

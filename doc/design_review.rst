@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, three cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, one case that a random fault draw on the macros found, four cases that the macros' timing views found, and two cases that measurements of the tap and decap_6 found. Each row names the test, the run or the row of the project's list of open items that covers it.
+This table lists the findings of the design review of the architecture in the review's order, followed by two cases that a second reading of the plan found without simulating anything, one case that the characteriser's time-step runs found, four cases that drawing the adders found, one case that the carry table found, one case that a CI run found, one case that a trial of the installed flow found, one case that a random fault draw found, two cases that the router's test channels found, one case that the tiler's issue named, two cases that the tiler's benchmark found, three cases that a trial of rca8_fb as a hard macro in a block found, two findings of the later review of the one-row macro, one case that a random fault draw on the macros found, five cases that the macros' timing views found, and two cases that measurements of the tap and decap_6 found. Each row names the test, the run or the row of the project's list of open items that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,10 @@ This table lists the findings of the design review of the architecture in the re
      - Minor
      - OpenSTA reads the tiler's structural Verilog in ``build/macros/``, and the committed view carries the specify block. The README says that a flow reads the macro's Liberty and black-box module.
      - ``tests/test_ripple.py`` times rca8_fb with OpenSTA on the tiler's structural Verilog, and ``tests/test_verilog_set.py`` holds the committed view to it with the specify block set aside.
+   * - At small loads the macros' Liberty output transitions fall below ngspice's by over 5 % and 2 ps.
+     - Moderate
+     - None yet. Nothing compares transitions, since the arcs check cannot finish within CI's hour.
+     - Pending rows ``plan:arcs:rca8_cfa`` and ``plan:arcs:rca8_fb``.
    * - irtile's tap ended its p-tap's psdm at y = 1.28 um, and the kit's hs fill_1 and decap_4 start theirs at 1.655 um, 5 nm under the well edge. With those cells named in ``library.abuts``, the abutment check failed 12 psdm.1 spacings of 0.375 um.
      - Serious
      - The template states the implant edges that it keeps for neighbours, the lowest psdm at 1.655 um and the highest nsdm at the well edge, and the tap ends its psdm psdm.1 below the first. ``library.abuts`` names eight hs cells.

@@ -319,6 +319,8 @@ The characteriser measures each cell on the netlist that `signoff extract` write
 | slew thresholds | 20 % and 80 % |
 | largest time step | 5 ps |
 
+The cells' and the macros' views cover these two corners alone. At the ss process and 1.60 V the adders are slower at -40 C than at 100 C, so ss_100C_1v60 does not bound a chip that may run cold.
+
 An arc's delay at each point is that of the slowest side state of its sense, and its slew the largest. The sum output S of each adder has a positive-unate and a negative-unate arc from each input, since an input moves S the same way or the other way according to the other two. Its internal energy is the mean over side states of the energy drawn from the supply, less leakage and, for a rising output, the load's C V squared. An edge that moves two outputs gives each of them half of that energy. Pin capacitance is the charge from the input's source over the swing, at the middle slew and the smallest load, the largest over side states. Leakage is taken from an operating point at every input state, and the Liberty writer refuses a results file that lacks the leakage of any input state or holds one twice. The Verilog view's delays are the tt tables' middle points.
 
 tap, fill_1 and decap_6 have no logic. Each has a bench in `benches/` whose spec rows in `signoff/irtile.limits.toml` bound its leakage and its capacitance between the rails, in place of the logic and arcs checks.
@@ -368,7 +370,7 @@ OpenSTA times the same path of every macro case on the tiler's structural Verilo
 | tt_025C_1v80 | 2297.1 | 1773.8 | 1.295 | 2277.6 | 3428.5 |
 | ss_100C_1v60 | 3692.7 | 2831.3 | 1.304 | 3489.0 | 5935.1 |
 
-After extraction the bridge macro is not faster than the mirror macro. Its slowest ripple is 30 % longer at both corners, in line with the single cells' CI to CO delays, and both macros ripple faster than the chain of the kit's fa_1, whose falling carry is slow. All 52 macro cases agree with OpenSTA within 6.8 %, and the macros' Liberty meets ngspice within 4.4 % on every edge into CO and S[7]. The run took 1,131 s of one core.
+After extraction the bridge macro is not faster than the mirror macro. Its slowest ripple is 30 % longer at both corners, in line with the single cells' CI to CO delays, and both macros ripple faster than the chain of the kit's fa_1, whose falling carry is slow. All 52 macro cases agree with OpenSTA within 6.8 %, and the macros' Liberty delays meet ngspice within 4.4 % on every edge into CO and S[7]. The study compares no output transition, and the Liberty's output transitions fail the arcs check's bound of 5 % or 2 ps at small loads. At 40 ps and 5 fF, rca8_cfa's CO fall at ss_100C_1v60 and rca8_fb's S[7] rise at tt_025C_1v80 are shorter in the Liberty than in ngspice. The run took 1,131 s of one core.
 
 The design review and the test or run that covers each of its findings are in `doc/design_review.rst`.
 
